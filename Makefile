@@ -1,0 +1,47 @@
+# cirpave: every layout and netlist from source, tests, own checks and sign-off.
+#   make              draw every cell (build/mag/*.mag, build/gds/*.gds)
+#   make test         library tests, own checks, then `signoff run signoff/frontend.toml` whole
+#   make cells        the primitive cells only
+#   make check-match  the matching rule (rules/match.py) on every cell with a .match file
+#   make clean        remove build/
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+LIB := $(wildcard cirpave/*.tcl)
+
+CELLS := $(basename $(notdir $(wildcard cells/*.tcl)))
+CELL_GDS := $(CELLS:%=build/gds/%.gds)
+MATCH := $(wildcard cells/*.match blocks/*/*.match)
+
+.PHONY: all cells test test-lib test-rule check-match signoff clean
+all: cells
+
+cells: $(CELL_GDS)
+
+# One Magic run a cell: the script draws it with cirpave; draw.tcl saves .mag and .gds.
+build/gds/%.gds: cells/%.tcl $(LIB)
+	@mkdir -p build/mag build/gds build/log
+	cd build/mag && CIRPAVE_SCRIPT=../../$< $(MAGIC) ../../cirpave/draw.tcl > ../log/$*.draw.log 2>&1 \
+		|| { tail -20 ../log/$*.draw.log; exit 1; }
+	@test -s $@ && test -s build/mag/$*.mag
+
+check-match: cells
+	$(PYTHON_EXE) rules/match.py --gds build/gds $(MATCH)
+
+test-lib:
+	@mkdir -p build/tcltest
+	cd build/tcltest && $(MAGIC) ../../tests/lib/all.tcl 2>&1 | tee ../log/tcltest.log | grep -E '^(all\.tcl|==== |---- |Test file error)' ; \
+		grep -q '^all.tcl:.*Failed\s\+0' ../log/tcltest.log
+
+test-rule:
+	$(PYTHON_EXE) -m pytest -q tests/rule
+
+signoff:
+	signoff run signoff/frontend.toml
+
+test: cells test-lib test-rule check-match signoff
+
+clean:
+	rm -rf build

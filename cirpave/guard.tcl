@@ -1,0 +1,71 @@
+# cirpave: closed guard rings of tap diffusion, with contacts, li and metal1 on them.
+# ptap rings (p+ tap in the p substrate) surround NMOS groups and tie to the ground port;
+# ntap rings (n+ tap) sit in an n-well that also holds the PMOS group, tied to the supply.
+
+namespace eval cirpave {}
+
+proc cirpave::ringtype {cmd type} {
+    switch -- $type {
+        ptap { return {tap mvpsd tc mvpsc well {}} }
+        ntap { return {tap mvnsd tc mvnsc well nwell} }
+        default { error "cirpave::$cmd: guard $type is unknown (ptap or ntap)" }
+    }
+}
+
+# Draw a closed ring whose inner edge is the box x1 y1 x2 y2 (um), tw wide, in the
+# current cell. For ntap the n-well covers the ring and everything inside it.
+# Returns the ring's outer box.
+proc cirpave::ring {type x1 y1 x2 y2 tw} {
+    variable R
+    set t [ringtype ring $type]
+    set tw [snap $tw]
+    if {$tw < $R(tap_w) - 1e-9} { error "cirpave::ring: width $tw is below $R(tap_w) um" }
+    set X1 [expr {$x1 - $tw}]; set Y1 [expr {$y1 - $tw}]
+    set X2 [expr {$x2 + $tw}]; set Y2 [expr {$y2 + $tw}]
+    set sides [list \
+        [list $X1 $Y1 $X2 $y1 h] [list $X1 $y2 $X2 $Y2 h] \
+        [list $X1 $y1 $x1 $y2 v] [list $x2 $y1 $X2 $y2 v]]
+    foreach s $sides {
+        lassign $s a b c d o
+        foreach layer [list [dict get $t tap] li m1] { rect $layer $a $b $c $d }
+        if {$o eq "h"} {
+            set yc [expr {($b + $d) / 2.0}]
+            rowcuts [dict get $t tc] $yc [expr {$a + 0.12}] [expr {$c - 0.12}] $R(co) $R(co_sp)
+            rowcuts mcon $yc [expr {$a + 0.12}] [expr {$c - 0.12}] $R(mcon) $R(mcon_sp)
+        } else {
+            set xc [expr {($a + $c) / 2.0}]
+            colcuts [dict get $t tc] $xc [expr {$b + 0.06}] [expr {$d - 0.06}] $R(co) $R(co_sp)
+            colcuts mcon $xc [expr {$b + 0.08}] [expr {$d - 0.08}] $R(mcon) $R(mcon_sp)
+        }
+    }
+    if {[dict get $t well] ne ""} {
+        rect [dict get $t well] [expr {$X1 - $R(well_tap)}] [expr {$Y1 - $R(well_tap)}] \
+            [expr {$X2 + $R(well_tap)}] [expr {$Y2 + $R(well_tap)}]
+    }
+    return [list $X1 $Y1 $X2 $Y2]
+}
+
+# cirpave::guardring name NAME around {x1 y1 x2 y2} type ptap|ntap width W net NET
+# A cell holding one ring, its metal1 labelled as port NET.
+proc cirpave::guardring {args} {
+    variable R
+    set p [options guardring [dict create name -required- around -required- type -required- width $R(tap_w) net ""] $args]
+    ringtype guardring [dict get $p type]
+    set box [dict get $p around]
+    if {[llength $box] != 4} { error "cirpave::guardring: around {$box} is not a box x1 y1 x2 y2" }
+    foreach v $box { number guardring around $v }
+    lassign $box x1 y1 x2 y2
+    if {$x2 <= $x1 || $y2 <= $y1} { error "cirpave::guardring: around {$box} is empty" }
+    set tw [number guardring width [dict get $p width]]
+    if {$tw < $R(tap_w) - 1e-9} { error "cirpave::guardring: width $tw is below $R(tap_w) um" }
+    set net [dict get $p net]
+    if {$net eq ""} { set net [expr {[dict get $p type] eq "ptap" ? "vss" : "vdd"}] }
+    set name [dict get $p name]
+    newcell $name
+    guarded $name {
+        set ob [ring [dict get $p type] $x1 $y1 $x2 $y2 $tw]
+        lassign $ob X1 Y1 X2 Y2
+        pin $net m1 $X1 $Y1 $X2 [expr {$Y1 + $tw}] inout [expr {$net eq "vss" ? "ground" : "power"}]
+    }
+    return [finish $name [list $net]]
+}

@@ -1,0 +1,148 @@
+# cirpave: a row of MOS fingers on one diffusion strip, drawn from layers.
+#
+# The row runs along x; gates are vertical poly stripes of length l (in x) over a
+# diffusion strip of width w (in y). Between gates lie the source/drain stripes,
+# each with a column of diffusion contacts, a local-interconnect stripe, mcons and a
+# metal1 stripe; each metal1 stripe drops a via1 onto the metal2 rail of its net, so
+# every stripe of a net sees the same wiring. A gate net's poly reaches a poly-contact
+# rail (li under metal1) either above the row (top) or below it (bottom). Dummy
+# fingers have gate, source and drain on the net of the diffusion they share (design
+# review D3): their poly is tied by local interconnect to the neighbouring stripe.
+
+namespace eval cirpave {}
+
+# fingers: list of {gate_net kind} with kind "dev" or "dummy"; sd: n+1 stripe nets.
+# rails: dict net -> y of the m2 rail centre relative to the diffusion's lower edge.
+# sides: dict gate_net -> top|bottom. Returns a dict describing the drawn row.
+proc cirpave::mosrow {dev w l x0 y0 fingers sd rails sides} {
+    variable R
+    set d [device mosrow $dev]
+    lassign [check_wl mosrow $dev $w $l] w l
+    set n [llength $fingers]
+    if {[llength $sd] != $n + 1} { error "cirpave::mosrow: $n fingers need [expr {$n+1}] diffusion nets, got [llength $sd]" }
+    # D3: a dummy's gate, source and drain share the net of the diffusion it sits in.
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $fingers $i] g kind
+        if {$kind eq "dummy"} {
+            foreach s [list [lindex $sd $i] [lindex $sd [expr {$i+1}]]] {
+                if {$g ne $s} { error "cirpave::mosrow: dummy net $g is not the net $s of the diffusion it shares" }
+            }
+        }
+    }
+    set diff [dict get $d diff]
+    set dc [dict get $d dc]
+    set pitch [expr {$l + $R(sd)}]
+    set half [expr {$R(sd) / 2.0}]
+    # x of stripe j's centre and of gate i's centre
+    set xs {}
+    for {set j 0} {$j <= $n} {incr j} { lappend xs [snap [expr {$x0 + $half + $j * $pitch}]] }
+    set xg {}
+    for {set i 0} {$i < $n} {incr i} { lappend xg [snap [expr {$x0 + $R(sd) + $l / 2.0 + $i * $pitch}]] }
+    set x1 [expr {[lindex $xs end] + $half}]
+    set ytop [expr {$y0 + $w}]
+    # Diffusion strip.
+    rect $diff $x0 $y0 $x1 $ytop
+    # Poly-contact rail centres, above and below.
+    set yct [snap [expr {$ytop + $R(pc_diff) + $R(co) / 2.0}]]
+    set ycb [snap [expr {$y0 - $R(pc_diff) - $R(co) / 2.0}]]
+    set pch [expr {$R(co) + 2 * $R(li_co)}]
+    # Source/drain stripes.
+    set cy1 [expr {$y0 + $R(diff_co)}]
+    set cy2 [expr {$ytop - $R(diff_co)}]
+    set stripe_m1 {}
+    for {set j 0} {$j <= $n} {incr j} {
+        set x [lindex $xs $j]
+        set cs [colcuts $dc $x $cy1 $cy2 $R(co) $R(co_sp)]
+        set ly1 [expr {[lindex $cs 0] - $R(co)/2.0 - $R(li_co)}]
+        set ly2 [expr {[lindex $cs end] + $R(co)/2.0 + $R(li_co)}]
+        crect li $x [expr {($ly1+$ly2)/2.0}] $R(li_w) [expr {$ly2-$ly1}]
+        set m1w [expr {$R(via) + 2 * $R(m1_via)}]
+        set ms [colcuts mcon $x [expr {$ly1 + $R(m1_mcon) - 0.06}] [expr {$ly2 - $R(m1_mcon) + 0.06}] $R(mcon) $R(mcon_sp)]
+        set my1 [expr {[lindex $ms 0] - $R(mcon)/2.0 - $R(m1_mcon)}]
+        set my2 [expr {[lindex $ms end] + $R(mcon)/2.0 + $R(m1_mcon)}]
+        set net [lindex $sd $j]
+        if {![dict exists $rails $net]} { error "cirpave::mosrow: no metal2 rail for net $net" }
+        set yr [expr {$y0 + [dict get $rails $net]}]
+        set vy1 [expr {$yr - $R(via)/2.0 - $R(m1_via_end)}]
+        set vy2 [expr {$yr + $R(via)/2.0 + $R(m1_via_end)}]
+        if {$vy1 < $y0 - 0.02 || $vy2 > $ytop + 0.02} {
+            error "cirpave::mosrow: w $w is too narrow for the metal2 rail of net $net"
+        }
+        if {$vy1 < $my1} { set my1 $vy1 }
+        if {$vy2 > $my2} { set my2 $vy2 }
+        rect m1 [expr {$x - $m1w/2.0}] $my1 [expr {$x + $m1w/2.0}] $my2
+        crect via $x $yr $R(via) $R(via)
+        lappend stripe_m1 [list $x $my1 $my2]
+    }
+    # Gates: poly over the strip, extended to the contact rail of its side.
+    set gates {}
+    set pcs {}
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $fingers $i] g kind
+        set xc [lindex $xg $i]
+        set gl [expr {$xc - $l/2.0}]
+        set gr [expr {$xc + $l/2.0}]
+        if {$kind eq "dummy"} {
+            set side top
+        } else {
+            if {![dict exists $sides $g]} { error "cirpave::mosrow: no side given for gate net $g" }
+            set side [dict get $sides $g]
+        }
+        if {$side eq "top"} {
+            rect poly $gl [expr {$y0 - $R(poly_ext)}] $gr [expr {$yct + $R(co)/2.0 + $R(poly_co)}]
+            crect pc $xc $yct $R(co) $R(co)
+        } else {
+            rect poly $gl [expr {$ycb - $R(co)/2.0 - $R(poly_co)}] $gr [expr {$ytop + $R(poly_ext)}]
+            crect pc $xc $ycb $R(co) $R(co)
+        }
+        if {$kind ne "dummy"} { dict lappend pcs [list $g $side] $xc }
+        lappend gates [list $g $kind $xc $side]
+    }
+    # Dummy ties: a run of dummies at either row end is joined by an li bar, over its
+    # own contact pads, to the stripes beside it, which carry the shared net.
+    set runs {}
+    set i 0
+    while {$i < $n && [lindex $fingers $i 1] eq "dummy"} { incr i }
+    if {$i > 0} { lappend runs [list 0 [expr {$i - 1}] left] }
+    set k [expr {$n - 1}]
+    while {$k >= 0 && [lindex $fingers $k 1] eq "dummy"} { incr k -1 }
+    if {$k < $n - 1 && $k >= $i - 1} { lappend runs [list [expr {$k + 1}] [expr {$n - 1}] right] }
+    for {set i 0} {$i < $n} {incr i} {
+        if {[lindex $fingers $i 1] eq "dummy"} {
+            set inrun 0
+            foreach r $runs { if {$i >= [lindex $r 0] && $i <= [lindex $r 1]} { set inrun 1 } }
+            if {!$inrun} { error "cirpave::mosrow: a dummy stands inside the row at finger $i; dummies go at the row ends" }
+        }
+    }
+    set ly1 [expr {$yct - $pch/2.0}]
+    set ly2 [expr {$yct + $pch/2.0}]
+    foreach r $runs {
+        lassign $r a b end
+        if {$end eq "left"} {
+            set bx1 [expr {[lindex $xs $a] - $R(li_w)/2.0}]
+            set bx2 [expr {[lindex $xg $b] + $pch/2.0}]
+            set js [lrange $xs $a $b]
+        } else {
+            set bx1 [expr {[lindex $xg $a] - $pch/2.0}]
+            set bx2 [expr {[lindex $xs [expr {$b + 1}]] + $R(li_w)/2.0}]
+            set js [lrange $xs [expr {$a + 1}] [expr {$b + 1}]]
+        }
+        rect li $bx1 $ly1 $bx2 $ly2
+        foreach x $js { rect li [expr {$x - $R(li_w)/2.0}] [expr {$y0 + $R(diff_co)}] [expr {$x + $R(li_w)/2.0}] $ly2 }
+    }
+    # Gate rails: li over the poly contacts of one net on one side, metal1 over it.
+    set grails {}
+    dict for {key xl} $pcs {
+        lassign $key g side
+        set yc [expr {$side eq "top" ? $yct : $ycb}]
+        set xa [expr {[tcl::mathfunc::min {*}$xl] - $pch/2.0}]
+        set xb [expr {[tcl::mathfunc::max {*}$xl] + $pch/2.0}]
+        rect li $xa [expr {$yc - $pch/2.0}] $xb [expr {$yc + $pch/2.0}]
+        rowcuts mcon $yc [expr {$xa + 0.03}] [expr {$xb - 0.03}] $R(mcon) $R(mcon_sp)
+        rect m1 $xa [expr {$yc - $pch/2.0}] $xb [expr {$yc + $pch/2.0}]
+        dict set grails $g [list $xa [expr {$yc - $pch/2.0}] $xb [expr {$yc + $pch/2.0}] $side]
+    }
+    return [dict create x0 $x0 x1 $x1 y0 $y0 y1 $ytop yct $yct ycb $ycb \
+        polytop [expr {$yct + $R(co)/2.0 + $R(poly_co)}] polybot [expr {$ycb - $R(co)/2.0 - $R(poly_co)}] \
+        stripes $xs gatex $xg gates $gates grails $grails stripe_m1 $stripe_m1 dev $dev w $w l $l]
+}
