@@ -38,10 +38,16 @@ test-lib:
 test-rule:
 	$(PYTHON_EXE) -m pytest -q tests/rule
 
-signoff:
+signoff: cells
 	signoff run signoff/frontend.toml
 
-test: cells test-lib test-rule check-match signoff
+# Every step runs, in order, even after one fails; each prints its wall time, and the
+# target fails if any step failed. signoff's last line is the verdict.
+test: cells
+	@rc=0; for t in test-lib test-rule check-match signoff; do \
+		s=$$(date +%s); $(MAKE) --no-print-directory $$t || { rc=1; echo "step $$t FAILED"; }; \
+		echo "step $$t: $$(( $$(date +%s) - s )) s"; \
+	done; exit $$rc
 
 clean:
 	rm -rf build

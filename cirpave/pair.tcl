@@ -7,6 +7,7 @@
 # source s. Rows are separated by "/": {AA BB / BB AA} is a two-row common centroid.
 # Ports: da db (drains), ga gb (gates), s (common source) and the ring's net
 # (vss for a ptap ring around NMOS, vdd for an ntap ring and n-well around PMOS).
+# guard: ptap (NMOS) or ntap (PMOS), the default; none for a pair whose block rings it.
 #
 # Wiring is mirror-symmetric between the halves: A's gate rail lies above each row
 # and B's below; A's drain rail lies above the source rail and B's below it, at
@@ -68,11 +69,15 @@ proc cirpave::diffpair {args} {
     if {[dict get $p dummynet] ne "s"} {
         error "cirpave::diffpair: dummy net [dict get $p dummynet] is not the shared source net s (a dummy takes the net of the diffusion it shares)"
     }
+    # guard none leaves the ring to the block that places the pair (one ring around
+    # several groups); the pair's body is then the block's substrate or n-well.
     set guard [dict get $p guard]
     set want [expr {$dev eq "nfet_g5v0d10v5" ? "ptap" : "ntap"}]
     if {$guard eq ""} { set guard $want }
-    ringtype diffpair $guard
-    if {$guard ne $want} { error "cirpave::diffpair: guard $guard does not suit $dev (it takes $want)" }
+    if {$guard ne "none"} {
+        ringtype diffpair $guard
+        if {$guard ne $want} { error "cirpave::diffpair: guard $guard does not suit $dev (it takes $want)" }
+    }
     set rows [parse_pattern diffpair [dict get $p pattern]]
     # Metal2 rails: s at the middle of the strip, da above and db below at equal offsets.
     set off [expr {max(0.44, [snap [expr {$w / 4.0}]])}]
@@ -81,7 +86,7 @@ proc cirpave::diffpair {args} {
     set rails [dict create s [snap [expr {$w/2.0}]] da [snap [expr {$w/2.0 + $off}]] db [snap [expr {$w/2.0 - $off}]]]
     set sides {ga top gb bottom}
     set name [dict get $p name]
-    set bulk [expr {$guard eq "ptap" ? "vss" : "vdd"}]
+    set bulk [expr {$dev eq "nfet_g5v0d10v5" ? "vss" : "vdd"}]
 
     newcell $name
     guarded $name {
@@ -153,9 +158,13 @@ proc cirpave::diffpair {args} {
         variable bbox
         lassign $bbox bx1 by1 bx2 by2
         set m 0.4
-        set ob [ring $guard [expr {$bx1 - $m}] [expr {$by1 - $m}] [expr {$bx2 + $m}] [expr {$by2 + $m}] $R(tap_w)]
-        lassign $ob X1 Y1 X2 Y2
-        pin $bulk m1 $X1 $Y1 $X2 [expr {$Y1 + $R(tap_w)}] inout [expr {$bulk eq "vss" ? "ground" : "power"}]
+        if {$guard ne "none"} {
+            set ob [ring $guard [expr {$bx1 - $m}] [expr {$by1 - $m}] [expr {$bx2 + $m}] [expr {$by2 + $m}] $R(tap_w)]
+            lassign $ob X1 Y1 X2 Y2
+            pin $bulk m1 $X1 $Y1 $X2 [expr {$Y1 + $R(tap_w)}] inout [expr {$bulk eq "vss" ? "ground" : "power"}]
+        } elseif {$dev eq "pfet_g5v0d10v5"} {
+            rect nwell [expr {$bx1 - $R(well_diff)}] [expr {$by1 - $R(well_diff)}] [expr {$bx2 + $R(well_diff)}] [expr {$by2 + $R(well_diff)}]
+        }
     }
     # The SPICE lines of the devices, for tests (cell schematics are written by hand).
     set nf 0

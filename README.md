@@ -1,0 +1,68 @@
+# cirpave
+
+cirpave is a Tcl library for Magic 8.3 that draws matched primitives on the SKY130
+thick-oxide devices (sky130_fd_pr__nfet_g5v0d10v5, pfet_g5v0d10v5, res_xhigh_po,
+pnp_05v5) from layers: differential pairs with dummies, interdigitated mirrors,
+unit-resistor ladders and inverse R-2R arrays, common-centroid PNP arrays and guard
+rings. Each primitive is one Magic cell with shared diffusion, row-end dummies, a closed
+guard ring and labelled ports. It is proved on the calibrated folding front end of an
+8-bit folding-and-interpolating ADC at 3.3 V (fold-by-3 amplifier, per-pair 8-bit
+inverse R-2R offset trim, foreground calibration, bandgap and reference ladder).
+
+This release holds the library core (finger rows, guard rings, differential pairs), five
+pair cells signed off in DRC, LVS and extraction, and the project's matching rule. The
+blocks of the front end are not built yet: `signoff/pending` lists every open row and
+every unbuilt part.
+
+## Use
+
+    package require cirpave
+    cirpave::diffpair name dp1 device nfet_g5v0d10v5 w 4 l 1 pattern {AA BB BB AA} dummies 1 guard ptap
+    cirpave::diffpair name dp2 device pfet_g5v0d10v5 w 2 l 1 pattern {AA BB / BB AA} dummies 2 guard ntap
+    cirpave::guardring name gr around {0 0 10 5} type ptap width 0.41
+
+`pattern` names the fingers of the halves A and B in twos, so both row ends and every
+boundary between tokens are the common source; `/` starts a new row (two rows with
+mirrored patterns make a two-dimensional common centroid). A dummy's gate, source and
+drain sit on the net of the diffusion it shares (the source); any other dummy net is
+refused. Every command refuses a bad parameter with an error naming it and draws
+nothing. See `cirpave/*.tcl` for the parameters of each command.
+
+## Commands
+
+    make          # draws every cell from its script: build/mag/*.mag, build/gds/*.gds
+    make test     # library tests (tcltest in Magic), rule tests (pytest), the matching rule,
+                  # then `signoff run signoff/frontend.toml` whole
+    make cells        # the primitive cells only
+    make check-match  # the matching rule (rules/match.py) on every cell with a .match file
+    make clean        # removes build/
+
+Built files go to build/ only; GDS, extraction output and waveforms are never committed.
+
+## What the machine must have
+
+- Magic 8.3 with the sky130A technology, netgen, ngspice with XSPICE, KLayout's Python
+  (`$PYTHON_EXE`, with the klayout module), Verilator, and the sky130A kit under
+  `$PDK_ROOT` (default /opt/pdk).
+- `signoff`, the sign-off command: it runs DRC (the kit's KLayout deck and Magic's full
+  rules), LVS (Magic extraction and netgen), extraction, the specification's rows on
+  the extracted netlists, and the planted faults. Its last line is the verdict: only
+  `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed is on the
+  pending list `signoff/pending`.
+- pytest for `$PYTHON_EXE` (`.ci/run` installs it).
+
+## Layout of the repository
+
+    cirpave/        the library: cirpave.tcl (units, grid, minimums), mos.tcl (finger rows),
+                    guard.tcl (rings), pair.tcl (differential pairs), draw.tcl (batch driver)
+    cells/          primitive cells: NAME.tcl (layout script), NAME.spice (hand-written
+                    schematic), NAME.match (matching intent read by the rule)
+    rules/match.py  the matching rule (KLayout Python): dummies, rings, centroids
+    signoff/        frontend.toml (cells, own rows, faults), frontend.limits.toml (the locked
+                    specification, copied byte for byte), pending (open items)
+    tests/          lib/ (tcltest), rule/ (pytest), cases/ (inputs the tests draw),
+                    faults/ (deliberate test bugs as patches)
+    docs/           review.md (design review findings and the tests that show them)
+
+The locked files are copied with `rsync -rl --exclude pending ../shared/lock/ .` whenever
+the lock changes; `signoff run` compares the copy with the lock.
