@@ -10,7 +10,7 @@ no test shows it yet; each open part stands in signoff/pending.
 |---|---|---|---|---|---|
 | D1 | The three trim DACs fed the shared folding loads: one knob for three offsets | Each DAC acts only on its own pair, through a split source with Rs (R2 drops the gate-resistor option) | own row own_trim_isolation (pending: the folder is not built) | 1 (folder), 4 | open |
 | D2 | Unit resistor painted as xhrpoly extracts as res_high_po | Paint uhrpoly | tcltest of one unit's extracted model name (res.tcl is not written yet) | 1 (next issue) | open |
-| D3 | Row-end dummies tied to a rail short a drain | Fingers in twos, so row ends are the common source; a dummy's gate, source and drain sit on the source net; any other dummy net is refused | `signoff run signoff/frontend.toml`: lvs passes on the five pair cells; tests/lib/refuse.test (`dummynet vss` refused); tests/lib/pair.test (each dummy's gate, source and drain read back from Magic's extraction on s); rules/match.py (dummy counts at both row ends) | 1 | shown |
+| D3 | Row-end dummies tied to a rail short a drain | Fingers in twos, so row ends are the common source; a dummy's gate, source and drain sit on the source net; any other dummy net is refused | `signoff run signoff/frontend.toml`: lvs passes on the seven pair cells; tests/lib/refuse.test (`dummynet vss` refused); tests/lib/pair.test (each dummy's gate, source and drain read back from Magic's extraction on s); rules/match.py (dummy counts at both row ends) | 1 | shown |
 | D4 | A calibration run costs 30 to 80 s | At most 1,500 time points a run, decisions on one settled state | d_cosim stand-in on the extracted folder (not built yet) | 1 (folder), 4 | open |
 | D5 | Runs the budget left out | Trim Monte Carlo at tt in one .dc sweep; fault builds remake only their part | CI step times; guard_ring_deleted's build remakes one cell's GDS (`make build/gds/dp_n1_w4l1.gds`) | 1 to 4 | partly shown |
 | D6 | A +-2 mV window cannot measure a railed trim; an 8-bit code could wrap | Coarse then fine search; window edge printed; cal_fsm saturates | RTL test and widened_pair (not built yet) | 4 | open |
