@@ -31,7 +31,7 @@ check-match: cells
 	$(PYTHON_EXE) rules/match.py --gds build/gds $(MATCH)
 
 test-lib:
-	@mkdir -p build/tcltest
+	@mkdir -p build/tcltest build/log
 	cd build/tcltest && $(MAGIC) ../../tests/lib/all.tcl 2>&1 | tee ../log/tcltest.log | grep -E '^(all\.tcl|==== |---- |Test file error)' ; \
 		grep -q '^all.tcl:.*Failed\s\+0' ../log/tcltest.log
 

@@ -46,7 +46,9 @@ proc cirpave::require_kit {{name ""}} {
 
 # Snap a length in um to the 5 nm grid and return it in internal units (1 unit = 5 nm).
 proc cirpave::u {v} { return [expr {round(double($v) / 0.005)}] }
-proc cirpave::snap {v} { return [expr {[u $v] * 0.005}] }
+# Units times 5 over 1000 rather than times 0.005: the quotient is the double nearest
+# the decimal, so a snapped 0.35 prints as 0.35 in messages and returned sizes.
+proc cirpave::snap {v} { return [expr {[u $v] * 5 / 1000.0}] }
 # A length as Magic reads it: micrometres on the grid.
 proc cirpave::um {v} { return [format %.3fum [expr {[u $v] * 0.005}]] }
 # Set Magic's box from um coordinates.
@@ -182,7 +184,7 @@ proc cirpave::finish {name ports} {
 # Run a drawing body so that on any error the cell is left empty (nothing drawn).
 proc cirpave::guarded {name body} {
     if {[catch {uplevel 1 $body} res opts]} {
-        catch {select top cell; erase *}
+        catch {select top cell; erase *; erase labels}
         return -options $opts $res
     }
     return $res

@@ -4,11 +4,11 @@
 
 namespace eval cirpave {}
 
-proc cirpave::ringtype {cmd type} {
+proc cirpave::ringtype {cmd type {key guard}} {
     switch -- $type {
         ptap { return {tap mvpsd tc mvpsc well {}} }
         ntap { return {tap mvnsd tc mvnsc well nwell} }
-        default { error "cirpave::$cmd: guard $type is unknown (ptap or ntap)" }
+        default { error "cirpave::$cmd: $key $type is unknown (ptap or ntap)" }
     }
 }
 
@@ -50,7 +50,7 @@ proc cirpave::ring {type x1 y1 x2 y2 tw} {
 proc cirpave::guardring {args} {
     variable R
     set p [options guardring [dict create name -required- around -required- type -required- width $R(tap_w) net ""] $args]
-    ringtype guardring [dict get $p type]
+    ringtype guardring [dict get $p type] type
     set box [dict get $p around]
     if {[llength $box] != 4} { error "cirpave::guardring: around {$box} is not a box x1 y1 x2 y2" }
     foreach v $box { number guardring around $v }

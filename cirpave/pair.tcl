@@ -4,7 +4,8 @@
 #
 # pattern: fingers of the halves A and B in twos (each token two fingers sharing a
 # drain), so that both row ends and every boundary between tokens are the common
-# source s. Rows are separated by "/": {AA BB / BB AA} is a two-row common centroid.
+# source s. Rows are separated by "/" and drawn from the bottom up: {AA BB / BB AA}
+# is a two-row common centroid with AA BB as the lower row.
 # Ports: da db (drains), ga gb (gates), s (common source) and the ring's net
 # (vss for a ptap ring around NMOS, vdd for an ntap ring and n-well around PMOS).
 # guard: ptap (NMOS) or ntap (PMOS), the default; none for a pair whose block rings it.
@@ -67,7 +68,7 @@ proc cirpave::diffpair {args} {
     set k [dict get $p dummies]
     if {![string is integer -strict $k] || $k < 0} { error "cirpave::diffpair: dummies $k is not a count (0, 1, 2 ...)" }
     if {[dict get $p dummynet] ne "s"} {
-        error "cirpave::diffpair: dummy net [dict get $p dummynet] is not the shared source net s (a dummy takes the net of the diffusion it shares)"
+        error "cirpave::diffpair: dummynet [dict get $p dummynet] is not the shared source net s (a dummy takes the net of the diffusion it shares)"
     }
     # guard none leaves the ring to the block that places the pair (one ring around
     # several groups); the pair's body is then the block's substrate or n-well.

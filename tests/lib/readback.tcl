@@ -1,0 +1,228 @@
+# Read-back for the library tests: what Magic extracts from a drawn cell, and what a
+# saved cell holds. Every file is written in the current folder (build/tcltest).
+#
+# Extraction uses the style ngspice(si): its .ext scale line gives lengths in
+# centimicrons as ext(5) defines them (lscale 0.5 = 0.005 um a unit). The default
+# style ngspice() scales lengths by a further 1e6 for the kit's `.option scale`.
+
+namespace eval tlib {
+    # Extracted devices of each pair drawn by tlib::pair, by cell name.
+    variable pairs
+    array set pairs {}
+}
+
+# Extract CELL with Magic and return its devices, each a dict:
+#   model, x y (um, the point Magic reports for the device: the lower-left corner of
+#   its gate), l w (um), sub (substrate net), gate (net), sd (source/drain nets).
+proc tlib::extract {cell} {
+    file delete -force $cell.ext
+    load $cell
+    # Magic's `extract style` reports the style without returning it: set it once.
+    variable style
+    if {![info exists style]} { magic::extract style ngspice(si); set style ngspice(si) }
+    magic::extract all
+    if {![file exists $cell.ext]} { error "extract wrote no $cell.ext" }
+    return [devices $cell.ext]
+}
+
+# Parse the device lines of an .ext file:
+#   device CLASS MODEL xl yl xh yh [key=value ...] "sub" "gate" len attrs "term" len attrs ...
+proc tlib::devices {file} {
+    set f [open $file]
+    set lines [split [read $f] \n]
+    close $f
+    set unit ""
+    set devs {}
+    foreach line $lines {
+        if {[regexp {^style\s+(\S+)} $line -> style] && ![string match *(si) $style]} {
+            error "$file: style $style scales lengths for the kit's .option scale; extract with ngspice(si)"
+        }
+        if {[regexp {^scale\s+\S+\s+\S+\s+(\S+)} $line -> lscale]} {
+            # lscale centimicrons a unit; 1 centimicron = 0.01 um.
+            set unit [expr {$lscale / 100.0}]
+            continue
+        }
+        if {![string match "device *" $line]} { continue }
+        if {$unit eq ""} { error "$file: a device line before the scale line" }
+        set t [lrange $line 0 end]
+        lassign $t _ class model xl yl
+        set rest [lrange $t 7 end]
+        set par {}
+        while {[llength $rest] && [regexp {^([A-Za-z_]\w*)=(.*)$} [lindex $rest 0] -> k v]} {
+            dict set par $k $v
+            set rest [lrange $rest 1 end]
+        }
+        set sub [lindex $rest 0]
+        set terms {}
+        foreach {n len attrs} [lrange $rest 1 end] { lappend terms $n }
+        lappend devs [dict create class $class model $model \
+            x [expr {$xl * $unit}] y [expr {$yl * $unit}] \
+            l [expr {[dict get $par l] * $unit}] w [expr {[dict get $par w] * $unit}] \
+            sub $sub gate [lindex $terms 0] sd [lrange $terms 1 end]]
+    }
+    if {$unit eq ""} { error "$file has no scale line" }
+    return $devs
+}
+
+# What a pair's finger is: A has a source/drain on da, B on db; D (dummy) has gate,
+# source and drain all on s; anything else is "?".
+proc tlib::kind {d} {
+    set sd [dict get $d sd]
+    if {"da" in $sd} { return A }
+    if {"db" in $sd} { return B }
+    if {[dict get $d gate] eq "s" && [llength $sd] == 2 && [lsort -unique $sd] eq "s"} { return D }
+    return ?
+}
+
+# Devices grouped into rows, bottom row first, each row left to right.
+proc tlib::rows {devs} {
+    set byy [dict create]
+    foreach d $devs { dict lappend byy [format %.3f [dict get $d y]] [list [dict get $d x] $d] }
+    set out {}
+    foreach y [lsort -real [dict keys $byy]] {
+        set row {}
+        foreach xd [lsort -real -index 0 [dict get $byy $y]] { lappend row [lindex $xd 1] }
+        lappend out $row
+    }
+    return $out
+}
+
+# The finger order a pattern asks for, one string a row (first pattern row first):
+# k dummies, each token's letter twice, k dummies.
+proc tlib::expected {pattern k} {
+    set out {}
+    foreach r [split $pattern /] {
+        set s [lrepeat $k D]
+        foreach t $r { lappend s [string index $t 0] [string index $t 0] }
+        lappend out [concat $s [lrepeat $k D]]
+    }
+    return $out
+}
+
+# Draw a pair once (cell NAME with the diffpair parameters ARGS) and return its
+# extracted devices; later calls with the same name reuse them.
+proc tlib::pair {name args} {
+    variable pairs
+    if {![info exists pairs($name)]} {
+        cirpave::diffpair name $name {*}$args
+        set pairs($name) [extract $name]
+    }
+    return $pairs($name)
+}
+
+# Centre of the gates of half H (A or B): the device point plus half its l and w.
+proc tlib::centroid {devs h} {
+    set sx 0.0; set sy 0.0; set n 0
+    foreach d $devs {
+        if {[kind $d] ne $h} { continue }
+        set sx [expr {$sx + [dict get $d x] + [dict get $d l] / 2.0}]
+        set sy [expr {$sy + [dict get $d y] + [dict get $d w] / 2.0}]
+        incr n
+    }
+    if {!$n} { error "no fingers of half $h" }
+    return [list [expr {$sx / $n}] [expr {$sy / $n}]]
+}
+
+# "empty" if CELL holds no paint, label or subcell; otherwise what it holds.
+proc tlib::empty {cell} {
+    load $cell
+    select top cell
+    set bb [box values]
+    box values -1000000 -1000000 1000000 1000000
+    select area
+    set w [what -list]
+    select clear
+    if {$bb eq {0 0 1 1} && $w eq {{} {} {}}} { return empty }
+    return "holds bbox {$bb}: $w"
+}
+
+# Save CELL as CELL.mag here and read it back: a dict with "rects" (layer -> list of
+# {x1 y1 x2 y2} in internal units) and "labels" (list of {text layer x1 y1 x2 y2
+# port-index port-use}), and "unit" (um an internal unit, from the magscale line).
+proc tlib::mag {cell} {
+    load $cell
+    file delete -force $cell.mag
+    save $cell
+    set f [open $cell.mag]
+    set lines [split [read $f] \n]
+    close $f
+    set rects [dict create]
+    set labels {}
+    set unit ""
+    set layer ""
+    foreach line $lines {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> a b]} {
+            # Magic's lambda on sky130A is 0.01 um.
+            set unit [expr {0.01 * $a / $b}]
+        } elseif {[regexp {^<< (\S+) >>} $line -> layer]} {
+        } elseif {$layer ne "labels" && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            dict lappend rects $layer [list $x1 $y1 $x2 $y2]
+        } elseif {[string match "rlabel *" $line]} {
+            # rlabel layer x1 y1 x2 y2 position text
+            lassign [split $line] _ ll x1 y1 x2 y2 _
+            lappend labels [list [lindex [split $line] end] $ll $x1 $y1 $x2 $y2 {} {}]
+        } elseif {[string match "flabel *" $line]} {
+            # flabel layer sticky x1 y1 x2 y2 position font size rotation xoff yoff text
+            lassign [split $line] _ ll _ x1 y1 x2 y2 _
+            lappend labels [list [lindex [split $line] end] $ll $x1 $y1 $x2 $y2 {} {}]
+        } elseif {[regexp {^port (\d+) \S+ (\S+)} $line -> idx use]} {
+            lset labels end 6 $idx
+            lset labels end 7 $use
+        }
+    }
+    if {$unit eq ""} { error "$cell.mag has no magscale line" }
+    return [dict create rects $rects labels $labels unit $unit]
+}
+
+# Area under the union of a list of rectangles {x1 y1 x2 y2} (they may overlap: a contact in
+# a .mag file also lies under the paint of the planes it joins). Sweeps the slabs
+# between successive y edges and merges the x intervals in each.
+proc tlib::area {rects} {
+    set ys {}
+    foreach r $rects { lappend ys [lindex $r 1] [lindex $r 3] }
+    set ys [lsort -integer -unique $ys]
+    set area 0
+    foreach ya [lrange $ys 0 end-1] yb [lrange $ys 1 end] {
+        set iv {}
+        foreach r $rects {
+            lassign $r x1 y1 x2 y2
+            if {$y1 <= $ya && $y2 >= $yb} { lappend iv [list $x1 $x2] }
+        }
+        set len 0
+        set end ""
+        foreach i [lsort -integer -index 0 $iv] {
+            lassign $i a b
+            if {$end eq "" || $a > $end} {
+                incr len [expr {$b - $a}]
+                set end $b
+            } elseif {$b > $end} {
+                incr len [expr {$b - $end}]
+                set end $b
+            }
+        }
+        incr area [expr {$len * ($yb - $ya)}]
+    }
+    return $area
+}
+
+# "closed" if the layers LAYERS of a saved cell (dict from tlib::mag) together fill
+# the ring between the inner box IN and the outer box OUT (internal units) exactly:
+# nothing in the hole or outside, and the area they cover equals the ring's.
+proc tlib::ringfill {m layers in out} {
+    lassign $in a b c d
+    lassign $out A B C D
+    set all {}
+    foreach layer $layers {
+        if {![dict exists $m rects $layer]} { continue }
+        foreach r [dict get $m rects $layer] {
+            lassign $r x1 y1 x2 y2
+            if {$x1 < $A || $y1 < $B || $x2 > $C || $y2 > $D} { return "$layer {$r} outside the ring" }
+            if {$x1 < $c && $x2 > $a && $y1 < $d && $y2 > $b} { return "$layer {$r} in the hole" }
+            lappend all $r
+        }
+    }
+    set area [area $all]
+    set want [expr {($C - $A) * ($D - $B) - ($c - $a) * ($d - $b)}]
+    if {$area != $want} { return "covers $area of $want square units" }
+    return closed
+}
