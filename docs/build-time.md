@@ -1,13 +1,14 @@
 # Build time
 
-`make` draws every cell from its script (one Magic run a cell). Measured on this
-project's development machine (8 cores) on 2026-12-19, in a fresh clone of main at the
-commit that added this file's first version, with build/ removed before each run:
+`make` draws every cell from its script, one Magic run a cell. The figures below were
+measured on 2026-12-19 on the 8-core development machine, in a fresh clone of main at
+commit f3e3456. build/ was removed before each run, and each run was timed with
+`/usr/bin/time -f %e`:
 
 | command | cells | wall time |
 |---|---|---|
-| `rm -rf build && time make` | 5 | 4.5 s |
-| `rm -rf build && time make -j2` | 5 | 2.5 s |
-| `rm -rf build && time make -j8` | 5 | 1.0 s |
+| `rm -rf build; make` | 7 | 5.9 s |
+| `rm -rf build; make -j2` | 7 | 3.4 s |
+| `rm -rf build; make -j8` | 7 | 1.0 s |
 
-The bound set for this release is 3 minutes for `make` from a clean clone.
+This release's bound is 3 minutes for `make` from a clean clone.
