@@ -130,6 +130,16 @@ def test_centroids_half_a_grid_step_apart_pass(tmp_path, dx):
     assert rc == 0, out
 
 
+@pytest.mark.parametrize("rows,sign", [(("D AA AA D", "D BB BB D"), -1), (("D BB BB D", "D AA AA D"), 1)])
+def test_centroids_apart_in_y_miss(tmp_path, rows, sign):
+    # Each half wholly in one row: x agrees, y differs by the row pitch, in either order.
+    m = rl.case(tmp_path, rows=rows, match_over=dict(rows=2, pattern=[r[2:-2] for r in rows]))
+    rc, out = run(tmp_path / "gds", m, v=True)
+    ay, by = (float(re.search(rf"centroid {h} = \(([-\d.]+), ([-\d.]+)\) um", out).group(2)) for h in "AB")
+    assert rc == 1 and "centroids of A and B differ by (0.0000, " in out, out
+    assert (ay - by) * sign > 1.0, out
+
+
 def test_centroid_false_lets_an_offset_pass(tmp_path):
     rc, out = check(tmp_path, shift={1: 0.02}, match_over=dict(centroid=False))
     assert rc == 0, out
