@@ -50,7 +50,7 @@ proc cirpave::u {v} { return [expr {round(double($v) / 0.005)}] }
 # the decimal, so a snapped 0.35 prints as 0.35 in messages and returned sizes.
 proc cirpave::snap {v} { return [expr {[u $v] * 5 / 1000.0}] }
 # A length as Magic reads it: micrometres on the grid.
-proc cirpave::um {v} { return [format %.3fum [expr {[u $v] * 0.005}]] }
+proc cirpave::um {v} { return [format %.3fum [snap $v]] }
 # Set Magic's box from um coordinates.
 proc cirpave::setbox {x1 y1 x2 y2} { box values [um $x1] [um $y1] [um $x2] [um $y2] }
 

@@ -174,7 +174,9 @@ proc cirpave::diffpair {args} {
     set spice ".subckt $name da db ga gb s $bulk\n"
     append spice "XA da ga s $bulk $model w=$w l=$l m=$nf\n"
     append spice "XB db gb s $bulk $model w=$w l=$l m=$nf\n.ends\n"
-    set r [finish $name [list da db ga gb s $bulk]]
+    set ports [list da db ga gb s]
+    if {$guard ne "none"} { lappend ports $bulk }
+    set r [finish $name $ports]
     dict set r spice $spice
     dict set r rows $rows
     dict set r dummies $k

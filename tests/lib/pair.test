@@ -93,7 +93,7 @@ foreach {name dev w l pattern k} $pairs {
     test pair-dummies-$name "$name: $k dummies at each row end, gate source and drain on s" \
         -body "pair_ends \[tlib::pair $name $p\]" \
         -result [lrepeat [llength [split $pattern /]] [list $k $k]]
-    test pair-centroid-$name "$name: gate centroids of A and B within 0.005 um" \
+    test pair-centroid-$name "$name: gate centroids of A and B less than 0.005 um apart" \
         -body "pair_centroid \[tlib::pair $name $p\]" -result ok
     test pair-wiring-$name "$name: nets, model, w, l and body of every finger" \
         -body "pair_wiring \[tlib::pair $name $p\] $dev $w $l {$pattern}" -result {}
@@ -105,3 +105,17 @@ test pair-readback-control "read-back of {AA BB}: order and A-B offset of two pi
     set devs [tlib::pair t_pctl device nfet_g5v0d10v5 w 2 l 0.5 pattern {AA BB} dummies 1]
     list [pair_order $devs] [pair_centroid $devs]
 } -result {{{D A A B B D}} {A-B dx -1.5800 dy 0.0000 um}}
+
+# guard none: the pair is drawn without a ring of its own (its block rings it). No tap
+# diffusion and no body port in the cell; a PMOS pair still gets its n-well.
+proc pair_layers {cell} {
+    set m [tlib::mag $cell]
+    list [expr {[dict exists $m rects mvpsubdiff] || [dict exists $m rects mvnsubdiff]}] \
+         [dict exists $m rects nwell] [lsort [lmap lab [dict get $m labels] { lindex $lab 0 }]]
+}
+foreach {cell dev well} {t_pnone_n nfet_g5v0d10v5 0 t_pnone_p pfet_g5v0d10v5 1} {
+    test pair-guard-none-$cell "$dev pair with guard none: no tap, n-well $well, no body port" -body {
+        set r [cirpave::diffpair name $cell device $dev w 2 l 0.5 pattern {AA BB BB AA} dummies 1 guard none]
+        list [pair_layers $cell] [dict get $r ports] [dict get $r ring]
+    } -result [list [list 0 $well {da db ga gb s}] {da db ga gb s} none]
+}

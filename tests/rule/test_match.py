@@ -214,10 +214,12 @@ def test_bad_match_keys(tmp_path, drop, over):
     assert rc == 2 and "error" in out, out
 
 
-def test_exit_2_wins_over_1(tmp_path):
+@pytest.mark.parametrize("order", [1, -1])
+def test_exit_2_wins_over_1(tmp_path, order):
+    # A miss (exit 1) and a missing layout (exit 2), given in either order.
     bad = rl.case(tmp_path, name="gapped", gap=rl.TAP_SP)
-    rc, out = run(tmp_path / "gds", bad, rl.match(tmp_path / "absent.match"))
-    assert rc == 2 and "no closed ptap ring" in out, out
+    rc, out = run(tmp_path / "gds", *[bad, rl.match(tmp_path / "absent.match")][::order])
+    assert rc == 2 and "no closed ptap ring" in out and "no layout" in out, out
 
 
 # --- the real cells -------------------------------------------------------------------
