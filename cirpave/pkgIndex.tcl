@@ -1,6 +1,5 @@
-# cirpave package index: the library's files, loaded in order by `package require cirpave`.
 package ifneeded cirpave 0.1 [list apply {{dir} {
-    foreach f {cirpave.tcl mos.tcl guard.tcl pair.tcl} {
+    foreach f {cirpave.tcl mos.tcl guard.tcl pair.tcl mirror.tcl res.tcl} {
         uplevel #0 [list source [file join $dir $f]]
     }
 }} $dir]
