@@ -55,9 +55,11 @@ proc tlib::devices {file} {
         set sub [lindex $rest 0]
         set terms {}
         foreach {n len attrs} [lrange $rest 1 end] { lappend terms $n }
+        # a resistor's line gives l only: its width is in the model's name
+        set w [expr {[dict exists $par w] ? [dict get $par w] * $unit : ""}]
         lappend devs [dict create class $class model $model \
             x [expr {$xl * $unit}] y [expr {$yl * $unit}] \
-            l [expr {[dict get $par l] * $unit}] w [expr {[dict get $par w] * $unit}] \
+            l [expr {[dict get $par l] * $unit}] w $w \
             sub $sub gate [lindex $terms 0] sd [lrange $terms 1 end]]
     }
     if {$unit eq ""} { error "$file has no scale line" }
@@ -225,4 +227,31 @@ proc tlib::ringfill {m layers in out} {
     set want [expr {($C - $A) * ($D - $B) - ($c - $a) * ($d - $b)}]
     if {$area != $want} { return "covers $area of $want square units" }
     return closed
+}
+
+# Extract CELL as LVS sees it (style ngspice(), ext2spice in lvs mode) into CELL.spice
+# and return its device lines, each {name nets model params}, nets and params as
+# lists. The style is set back to ngspice(si) for tlib::extract.
+proc tlib::netlist {cell} {
+    file delete -force $cell.ext $cell.spice
+    load $cell
+    magic::extract style ngspice()
+    magic::extract all
+    magic::ext2spice lvs
+    magic::ext2spice -o $cell.spice $cell
+    magic::extract style ngspice(si)
+    variable style ngspice(si)
+    if {![file exists $cell.spice]} { error "ext2spice wrote no $cell.spice" }
+    set f [open $cell.spice]
+    set lines [split [read $f] \n]
+    close $f
+    set out {}
+    foreach line $lines {
+        if {![regexp {^X\S*} $line]} { continue }
+        set words [split [string trim $line]]
+        set params [lsearch -all -inline -glob $words *=*]
+        set rest [lsearch -all -inline -not -glob $words *=*]
+        lappend out [list [lindex $rest 0] [lrange $rest 1 end-1] [lindex $rest end] $params]
+    }
+    return $out
 }

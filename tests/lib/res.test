@@ -1,0 +1,190 @@
+# model name of one unit of each width
+
+foreach {w l} {0.35 2 0.69 2 1.41 3 2.85 4 5.73 8} {
+    set cell t_ru_[string map {. p} $w]
+    set model sky130_fd_pr__res_xhigh_po_[string map {. p} $w]
+    test res-model-$cell "unit w $w l $l extracts as $model with l $l (design review D2)" -body {
+        cirpave::resistor name $cell w $w l $l
+        tlib::netlist $cell
+    } -result [list [list X0 {a b vss} $model l=$l]]
+}
+
+# The read-back must tell the layers apart: a body of xhrpoly is a res_high_po.
+proc xhrpoly_unit {cell w l} {
+    cirpave::resistor name $cell w $w l $l
+    load $cell
+    cirpave::setbox 0 $cirpave::RES(head) $w [expr {$cirpave::RES(head) + $l - 2 * $cirpave::RES(head_in)}]
+    paint xhrpoly
+}
+test res-model-control "a body painted xhrpoly extracts as res_high_po" -body {
+    xhrpoly_unit t_ru_xhr 5.73 8
+    lindex [tlib::netlist t_ru_xhr] 0 2
+} -result sky130_fd_pr__res_high_po_5p73
+
+# resistance of a unit against a hand calculation
+
+# The kit's res_xhigh_po model at tt and 25 C, at a small voltage: 2000 ohm/sq over
+# the effective length and width, and a head of 188.2 ohm um / (weff + 1.41 um) at
+# each end. Below w 0.69 the effective width loses 0.0672 um per um under 0.69.
+proc hand_ohm {w l} {
+    set weff [expr {$w - 0.056 - 0.0672 * max(0.69 - $w, 0.0)}]
+    set leff [expr {$l - 0.0592}]
+    return [expr {2000.0 * $leff / $weff + 2 * 188.2 / ($weff + 1.41)}]
+}
+
+# Simulate units (cells with ports a b vss) at 0.1 V in one ngspice run, the kit's
+# models at tt, 25 C; return the resistance of each, by cell name.
+proc simulate_ohm {cells} {
+    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set deck "* cirpave unit resistance\n.lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 25\n"
+    set control ".control\nop\n"
+    foreach cell $cells {
+        tlib::netlist $cell
+        append deck ".include $cell.spice\nX$cell n$cell 0 0 $cell\nV$cell n$cell 0 0.1\n"
+        append control "let r = 0.1 / abs(i(v$cell))\necho r_$cell = \$&r\n"
+    }
+    set f [open res_value.sp w]
+    puts $f "$deck$control.endc\n.end"
+    close $f
+    # one thread, and the kit's parameter syntax, as signoff runs ngspice
+    set f [open .spiceinit w]
+    puts $f "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
+    close $f
+    catch {exec ngspice -b res_value.sp 2>@1} log
+    set out {}
+    foreach cell $cells {
+        if {![regexp -line "^r_$cell = (\\S+)$" $log -> r] || ![string is double -strict $r]} {
+            error "ngspice printed no r_$cell: [string range $log end-400 end]"
+        }
+        dict set out $cell $r
+    }
+    return $out
+}
+
+# ok when the simulated value lies within 2% of the hand calculation
+proc against_hand {sim w l} {
+    set hand [hand_ohm $w $l]
+    if {abs($sim / $hand - 1.0) < 0.02} { return ok }
+    return [format "%.1f ohm simulated, %.1f by hand" $sim $hand]
+}
+
+test res-value "two units within 2% of the hand calculation; a body of xhrpoly is not" -body {
+    cirpave::resistor name t_rv_wide w 5.73 l 8
+    cirpave::resistor name t_rv_narrow w 0.35 l 4
+    xhrpoly_unit t_rv_xhr 5.73 8
+    set r [simulate_ohm {t_rv_wide t_rv_narrow t_rv_xhr}]
+    list [against_hand [dict get $r t_rv_wide] 5.73 8] [against_hand [dict get $r t_rv_narrow] 0.35 4] \
+        [string match ok [against_hand [dict get $r t_rv_xhr] 5.73 8]]
+} -result {ok ok 0}
+
+test res-value-hand "the hand calculation itself, w 5.73 l 8 and w 0.35 l 4" -body {
+    list [format %.0f [hand_ohm 5.73 8]] [format %.0f [hand_ohm 0.35 4]]
+} -result {2852 29291}
+
+# rows read back
+
+# Units of an extracted row, left to right: D for a dummy (both heads on vss),
+# else the pair of head nets; with the model and l of each.
+proc row_units {devs} {
+    set out {}
+    foreach d [lsort -real -index 1 [lmap d $devs { list $d [dict get $d x] }]] {
+        set d [lindex $d 0]
+        set sd [lsort [dict get $d sd]]
+        set what [expr {$sd eq {vss vss} ? "D" : $sd}]
+        lappend out [list $what [dict get $d model] [format %.3f [dict get $d l]]]
+    }
+    return $out
+}
+
+# the expected read-back: k dummies, units a1 b1 ... an bn, k dummies
+proc row_expected {w l n k} {
+    set model sky130_fd_pr__res_xhigh_po_[string map {. p} $w]
+    # .ext gives the drawn body, 0.16 um shorter than l
+    set body [format %.3f [expr {$l - 0.16}]]
+    set out [lrepeat $k [list D $model $body]]
+    for {set i 1} {$i <= $n} {incr i} { lappend out [list [list a$i b$i] $model $body] }
+    return [concat $out [lrepeat $k [list D $model $body]]]
+}
+
+foreach {cell w l n k} {
+    t_rr_a 5.73 8  4 1
+    t_rr_b 0.69 3  3 2
+    t_rr_c 1.41 10 1 1
+} {
+    test res-row-$cell "row of $n units w $w l $l with $k dummies at each end: order, nets, sizes" -body {
+        cirpave::resrow name $cell w $w l $l n $n dummies $k
+        row_units [tlib::extract $cell]
+    } -result [row_expected $w $l $n $k]
+}
+
+test res-row-ports "a row's ports and returned spice" -body {
+    set r [cirpave::resrow name t_rr_ports w 1.41 l 3 n 2 dummies 1]
+    list [dict get $r ports] [dict get $r spice]
+} -result [list {a1 b1 a2 b2 vss} ".subckt t_rr_ports a1 b1 a2 b2 vss
+XR1 a1 b1 vss sky130_fd_pr__res_xhigh_po_1p41 l=3.0
+XR2 a2 b2 vss sky130_fd_pr__res_xhigh_po_1p41 l=3.0
+.ends
+"]
+
+# guard none: no tap; a row's dummies still tie to a vss port, a lone unit has none
+
+proc tap_and_labels {cell} {
+    set m [tlib::mag $cell]
+    list [dict exists $m rects mvpsubdiff] [lsort [lmap lab [dict get $m labels] { lindex $lab 0 }]]
+}
+test res-guard-none-unit "unit with guard none: no tap, ports a b" -body {
+    set r [cirpave::resistor name t_rn_unit w 0.69 l 2 guard none]
+    list [tap_and_labels t_rn_unit] [dict get $r ports]
+} -result {{0 {a b}} {a b}}
+test res-guard-none-row "row with guard none: no tap, dummies on one vss port" -body {
+    set r [cirpave::resrow name t_rn_row w 0.69 l 2 n 2 dummies 2 guard none]
+    list [tap_and_labels t_rn_row] [dict get $r ports] [row_units [tlib::extract t_rn_row]]
+} -result [list {0 {a1 a2 b1 b2 vss}} {a1 b1 a2 b2 vss} [row_expected 0.69 2 2 2]]
+test res-guard-none-nodummy "row with guard none and no dummies has no vss port" -body {
+    dict get [cirpave::resrow name t_rn_bare w 0.69 l 2 n 2 dummies 0 guard none] ports
+} -result {a1 b1 a2 b2}
+
+# the shortest unit is clean in Magic's full rules; l 0.5 is refused below
+
+test res-lmin-drc "unit of l 0.51 has no error in Magic's full rules" -body {
+    cirpave::resistor name t_ru_lmin w 0.35 l 0.51
+    load t_ru_lmin
+    drc style drc(full)
+    select top cell
+    drc check
+    drc catchup
+    drc listall why
+} -result {}
+
+# refusals: nothing drawn in the cell named
+
+proc res_refused {command cell good change} {
+    load $cell
+    set p [dict merge $good $change]
+    dict for {k v} $change { if {$v eq "-"} { dict unset p $k } }
+    if {![catch {cirpave::$command name $cell {*}$p} msg]} { set msg "not refused" }
+    return "$msg | [tlib::empty $cell]"
+}
+
+set good {resistor {w 1.41 l 3} resrow {w 1.41 l 3 n 2 dummies 1}}
+foreach {id command change want} {
+    w-width    resistor {w 0.5}      {*w 0.5 is not a width of res_xhigh_po*}
+    w-near     resistor {w 0.34}     {*w 0.34 is not a width of res_xhigh_po*}
+    w-nan      resistor {w wide}     {*w wide is not a number*}
+    l-short    resistor {l 0.5}      {*l 0.5 is below 0.51 um*}
+    l-nan      resistor {l x}        {*l x is not a number*}
+    guard      resistor {guard ntap} {*guard ntap is unknown for res_xhigh_po*}
+    unknown    resistor {n 2}        {*unknown parameter n*}
+    missing    resistor {w -}        {*parameter w is required*}
+    row-w      resrow   {w 6}        {*w 6.0 is not a width of res_xhigh_po*}
+    row-l      resrow   {l 0.45}     {*l 0.45 is below 0.51 um*}
+    row-n0     resrow   {n 0}        {*n 0 is not a count of 1 or more*}
+    row-nfrac  resrow   {n 2.5}      {*n 2.5 is not a count of 1 or more*}
+    row-dummy  resrow   {dummies -1} {*dummies -1 is not a count of 0 or more*}
+    row-guard  resrow   {guard xtap} {*guard xtap is unknown for res_xhigh_po*}
+    row-miss   resrow   {n -}        {*parameter n is required*}
+} {
+    test res-refuse-$id "$command refuses [list $change], draws nothing" \
+        -body [list res_refused $command t_rf_res_$id [dict get $good $command] $change] \
+        -match glob -result "$want | empty"
+}
