@@ -1,9 +1,3 @@
-# cirpave: every layout and netlist from source, tests, own checks and sign-off.
-#   make              draw every cell (build/mag/*.mag, build/gds/*.gds)
-#   make test         library tests, own checks, then `signoff run signoff/frontend.toml` whole
-#   make cells        the primitive cells only
-#   make check-match  the matching rule (rules/match.py) on every cell with a .match file
-#   make clean        remove build/
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
@@ -20,7 +14,7 @@ all: cells
 
 cells: $(CELL_GDS)
 
-# One Magic run a cell: the script draws it with cirpave; draw.tcl saves .mag and .gds.
+# one Magic run a cell
 build/gds/%.gds: cells/%.tcl $(LIB)
 	@mkdir -p build/mag build/gds build/log
 	cd build/mag && CIRPAVE_SCRIPT=../../$< $(MAGIC) ../../cirpave/draw.tcl > ../log/$*.draw.log 2>&1 \
@@ -41,8 +35,7 @@ test-rule:
 signoff: cells
 	signoff run signoff/frontend.toml
 
-# Every step runs, in order, even after one fails; each prints its wall time, and the
-# target fails if any step failed. signoff's last line is the verdict.
+# Every step runs even after one fails, so that one run shows all that fails.
 test: cells
 	@rc=0; for t in test-lib test-rule check-match signoff; do \
 		s=$$(date +%s); $(MAKE) --no-print-directory $$t || { rc=1; echo "step $$t FAILED"; }; \

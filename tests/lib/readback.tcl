@@ -1,10 +1,3 @@
-# Read-back for the library tests: what Magic extracts from a drawn cell, and what a
-# saved cell holds. Every file is written in the current folder (build/tcltest).
-#
-# Extraction uses the style ngspice(si): its .ext scale line gives lengths in
-# centimicrons as ext(5) defines them (lscale 0.5 = 0.005 um a unit). The default
-# style ngspice() scales lengths by a further 1e6 for the kit's `.option scale`.
-
 namespace eval tlib {
     # Extracted devices of each pair drawn by tlib::pair, by cell name.
     variable pairs
@@ -17,7 +10,9 @@ namespace eval tlib {
 proc tlib::extract {cell} {
     file delete -force $cell.ext
     load $cell
-    # Magic's `extract style` reports the style without returning it: set it once.
+    # The style ngspice(si) gives lengths in the .ext scale line's centimicrons
+    # (lscale 0.5 = 0.005 um a unit); ngspice() scales them by a further 1e6 for the
+    # kit's .option scale. `extract style` reports the style without returning it.
     variable style
     if {![info exists style]} { magic::extract style ngspice(si); set style ngspice(si) }
     magic::extract all
