@@ -1,14 +1,4 @@
 #!/usr/bin/env python3
-"""Matching rule of cirpave: checks a cell's GDS against the matching intent in NAME.match.
-
-    $PYTHON_EXE rules/match.py [-v] --gds GDSDIR NAME.match [NAME.match ...]
-
-For each NAME.match, GDSDIR/NAME.gds (top cell NAME) is read, its MOS devices and nets are
-extracted with KLayout's LayoutToNetlist, and each [[group]] of the .match file is checked:
-rows of diffusion, dummy gates at the row ends, the A/B finger pattern, a closed tap ring,
-and the common centroid of the halves. The requirement comes only from the .match file.
-Exit 0: all groups pass; 1: a finding; 2: a missing or unreadable input (wins over 1).
-"""
 import argparse
 import os
 import sys
@@ -16,25 +6,34 @@ import tomllib
 
 import klayout.db as db
 
-GRID = 0.005   # um, the manufacturing grid: centroids must agree closer than one step
-KEYS = {"name": str, "device": str, "halves": dict, "common": str, "rows": int,
-        "pattern": list, "dummies": int, "ring": str, "centroid": bool}
+GRID = 0.005   # um, the manufacturing grid: centroids and unit sizes must agree closer than one step
+EPS = 1e-9     # absorbs float rounding of exact grid steps
+MOS = {"kind": str, "name": str, "device": str, "common": str, "rows": int,
+       "pattern": list, "dummies": int, "ring": str, "centroid": bool}
+KINDS = {"pair": dict(MOS, halves=dict),
+         "mirror": dict(MOS, devices=dict),
+         "resistors": {"kind": str, "name": str, "units": int, "dummies": int,
+                       "dummynet": str, "ring": str}}
 DEVICES = {"nfet": "NMOS", "pfet": "PMOS"}
 RINGS = ("ptap", "ntap", "none")
-# sky130A GDS layers as Magic writes them.
-DRAW = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "nwell": (64, 20),
-        "nsdm": (93, 44), "psdm": (94, 20), "licon": (66, 44), "li": (67, 20),
-        "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
-        "via2": (69, 44), "met3": (70, 20)}
+
+# sky130A GDS layers as Magic writes them
+DRAW = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),
+        "urpm": (79, 20), "nwell": (64, 20), "nsdm": (93, 44), "psdm": (94, 20),
+        "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+        "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20)}
 LABELS = ("li", "met1", "met2", "met3")   # texts on X/5 name the net of metal X/20
 
 
 class InputError(Exception):
-    """A missing or unreadable input: exit 2."""
+    pass
+
+
+def plural(n):
+    return "s" * (n != 1)
 
 
 def read_match(path):
-    """The groups of a .match file, each checked for its keys and their types."""
     try:
         with open(path, "rb") as f:
             doc = tomllib.load(f)
@@ -44,70 +43,98 @@ def read_match(path):
         raise InputError(f"{path} is not TOML: {e}")
     if set(doc) != {"group"} or not isinstance(doc["group"], list) or not doc["group"]:
         raise InputError(f"{path}: wants one or more [[group]] tables and nothing else")
-    groups = []
-    for i, g in enumerate(doc["group"], 1):
-        where = f"{path}: group {i}"
-        if not isinstance(g, dict):
-            raise InputError(f"{where} is not a table")
-        for k in g:
-            if k not in KEYS:
-                raise InputError(f"{where}: unknown key {k}")
-        for k, t in KEYS.items():
-            if k not in g:
-                raise InputError(f"{where}: key {k} is missing")
-            # bool is an int in Python; a count must not be true/false.
-            if not isinstance(g[k], t) or (t is int and isinstance(g[k], bool)):
-                raise InputError(f"{where}: {k} = {g[k]!r} is not a {t.__name__}")
-        if g["device"] not in DEVICES:
-            raise InputError(f"{where}: device {g['device']} is unknown (nfet or pfet)")
-        if g["ring"] not in RINGS:
-            raise InputError(f"{where}: ring {g['ring']} is unknown (ptap, ntap or none)")
-        h = g["halves"]
-        if set(h) != {"A", "B"} or not all(isinstance(v, str) for v in h.values()):
+    return [read_group(g, f"{path}: group {i}") for i, g in enumerate(doc["group"], 1)]
+
+
+def read_group(g, where):
+    if not isinstance(g, dict):
+        raise InputError(f"{where} is not a table")
+    if "kind" not in g:
+        raise InputError(f"{where}: key kind is missing")
+    kind = g["kind"]
+    if not isinstance(kind, str) or kind not in KINDS:
+        raise InputError(f"{where}: kind {kind!r} is unknown (pair, mirror or resistors)")
+    keys = KINDS[kind]
+    for k in g:
+        if k not in keys:
+            raise InputError(f"{where}: key {k} does not belong to kind {kind}")
+    for k, t in keys.items():
+        if k not in g:
+            raise InputError(f"{where}: key {k} is missing")
+        # bool is an int in Python: a count must not be true or false
+        if not isinstance(g[k], t) or (t is int and isinstance(g[k], bool)):
+            raise InputError(f"{where}: {k} = {g[k]!r} is not a {t.__name__}")
+    if g["ring"] not in RINGS:
+        raise InputError(f"{where}: ring {g['ring']} is unknown (ptap, ntap or none)")
+    if g["dummies"] < 0:
+        raise InputError(f"{where}: dummies must be 0 or more")
+    if kind == "resistors":
+        if g["units"] < 1:
+            raise InputError(f"{where}: units must be 1 or more")
+        return g
+
+    if g["device"] not in DEVICES:
+        raise InputError(f"{where}: device {g['device']} is unknown (nfet or pfet)")
+    if g["rows"] < 1:
+        raise InputError(f"{where}: rows must be 1 or more")
+    g = dict(g)
+    if kind == "pair":
+        devices, g["reference"] = g.pop("halves"), "A"
+        if set(devices) != {"A", "B"}:
             raise InputError(f"{where}: halves must name the nets of A and B")
-        if g["rows"] < 1 or g["dummies"] < 0:
-            raise InputError(f"{where}: rows must be 1 or more and dummies 0 or more")
-        pat = g["pattern"]
-        if len(pat) != g["rows"] or not all(isinstance(r, str) and r.split() and
-                                            set("".join(r.split())) <= {"A", "B"} for r in pat):
-            raise InputError(f"{where}: pattern must give one string of A and B a row, {g['rows']} rows")
-        groups.append(g)
-    return groups
+    else:
+        devices, g["reference"] = g["devices"], "R"
+        if "R" not in devices or len(devices) < 2 or not all(
+                len(k) == 1 and k.isupper() and k != "D" for k in devices):
+            raise InputError(f"{where}: devices must name R and one or more outputs, "
+                             "each by one capital letter other than D")
+    nets = list(devices.values()) + [g["common"]]
+    if not all(isinstance(n, str) for n in nets) or len(set(nets)) != len(nets):
+        raise InputError(f"{where}: each device needs a net of its own, none the common net")
+    g["devices"] = devices
+    pat = g["pattern"]
+    if len(pat) != g["rows"] or not all(isinstance(r, str) and r.split() and
+                                        set("".join(r.split())) <= set(devices) for r in pat):
+        raise InputError(f"{where}: pattern must give one string of {' '.join(devices)} "
+                         f"a row, {g['rows']} rows")
+    return g
 
 
 def extract(layout, top):
-    """Devices and nets of the flattened top cell. Returns (devices, diffs, taps, dbu):
-    devices as dicts (type, s, g, d nets, gate centre x y and gate area in um),
-    diffs the merged diffusion polygons, taps per ring type its merged tap polygons."""
+    """Devices as dicts (type, s g d nets, gate centre x y and gate area in um), merged
+    diffusion polygons, merged tap polygons by ring type, and resistor units as dicts
+    (w, l, x centre, y bottom in um, urpm, heads: the top and bottom head's net or None,
+    reached: whether each head's net reaches li)."""
     top.flatten(-1, True)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     lay = {n: l2n.make_layer(layout.layer(*ld), n) for n, ld in DRAW.items()}
     texts = {n: l2n.make_text_layer(layout.layer(DRAW[n][0], 5), n + "_label") for n in LABELS}
-    diff, poly = lay["diff"], lay["poly"]
-    # n-type diffusion is the diff under nsdm, p-type under psdm; each kind has its own devices.
+    diff = lay["diff"]
+
+    # A resistor body conducts nothing here, so that its two heads stay two nets.
+    poly = lay["poly"] - lay["polyres"]
+    l2n.register(poly, "poly_conductor")
+
+    # n-type diffusion is the diff under nsdm, p-type under psdm
     sd = {}
     for kind, implant in (("NMOS", "nsdm"), ("PMOS", "psdm")):
         d = diff & lay[implant]
-        gate = poly & d
-        sd[kind] = d - poly
+        gate = lay["poly"] & d
+        sd[kind] = d - lay["poly"]
         l2n.register(gate, kind + "_gate")
         l2n.register(sd[kind], kind + "_sd")
         l2n.extract_devices(db.DeviceExtractorMOS3Transistor(kind),
                             {"SD": sd[kind], "G": gate, "P": poly})
-    # Conduction from the diffusion up to metal3; labels name the metal they sit on.
-    stack = [sd["NMOS"], sd["PMOS"], lay["tap"], poly, lay["li"], lay["met1"],
-             lay["met2"], lay["met3"]]
-    for r in stack:
+
+    # diffusion up to metal3
+    for r in [sd["NMOS"], sd["PMOS"], lay["tap"], poly] + [lay[n] for n in LABELS]:
         l2n.connect(r)
     for r in (sd["NMOS"], sd["PMOS"], lay["tap"], poly):
         l2n.connect(r, lay["licon"])
-    for a, cut, b in (("licon", None, "li"), ("li", "mcon", "met1"),
-                      ("met1", "via", "met2"), ("met2", "via2", "met3")):
-        if cut is None:
-            l2n.connect(lay[a], lay[b])
-        else:
-            l2n.connect(lay[a], lay[cut])
-            l2n.connect(lay[cut], lay[b])
+    l2n.connect(lay["licon"], lay["li"])
+    for a, cut, b in (("li", "mcon", "met1"), ("met1", "via", "met2"), ("met2", "via2", "met3")):
+        l2n.connect(lay[a], lay[cut])
+        l2n.connect(lay[cut], lay[b])
     for n, t in texts.items():
         l2n.connect(lay[n], t)
     l2n.extract_netlist()
@@ -120,37 +147,79 @@ def extract(layout, top):
         devices.append({"type": dev.device_class().name, "s": net("S"), "g": net("G"),
                         "d": net("D"), "x": c.x, "y": c.y,
                         "area": dev.parameter("W") * dev.parameter("L")})
+
+    # Probe each head one database unit beyond its body's end: bodies run along y.
     dbu = layout.dbu
+    units = []
+    for p in (lay["polyres"] & lay["poly"]).merged().each():
+        b = p.bbox()
+        heads, reached = [], []
+        for y in (b.top + 1, b.bottom - 1):
+            n = l2n.probe_net(poly, db.Point(b.center().x, y))
+            heads.append(n.expanded_name() if n else None)
+            reached.append(bool(n) and not l2n.shapes_of_net(n, lay["li"], True).is_empty())
+        units.append({"w": b.width() * dbu, "l": b.height() * dbu, "x": b.center().x * dbu,
+                      "y": b.bottom * dbu, "box": b,
+                      "urpm": (db.Region(p) - lay["urpm"]).is_empty(),
+                      "heads": heads, "reached": reached})
+
     # Plain polygon copies: the extractor's regions die with it.
     diffs = list(diff.merged().each())
-    # ptap: tap under psdm; ntap: tap under nsdm and inside the n-well.
+    # ptap: tap under psdm; ntap: tap under nsdm and inside the n-well
     tap = lay["tap"]
     taps = {"ptap": list((tap & lay["psdm"]).merged().each()),
             "ntap": list((tap & lay["nsdm"] & lay["nwell"]).merged().each())}
-    return devices, diffs, taps, dbu
+    return {"devices": devices, "diffs": diffs, "taps": taps, "units": units, "dbu": dbu}
+
+
+def ends(seq, k, noun):
+    """Findings on the dummies (D) in one row's letters: k at each end, none inside."""
+    out = []
+    left = len(seq) - len(seq.lstrip("D"))
+    right = len(seq) - len(seq.rstrip("D")) if left < len(seq) else 0
+    inner = seq.count("D") - left - right
+    for end, m in (("left", left), ("right", right)):
+        if m != k:
+            out.append(f"{m} {noun}{plural(m)} at the {end} end, {k} stated")
+    if inner:
+        out.append(f"{inner} {noun}{plural(inner)} inside the row")
+    return out
+
+
+def ring(g, box, taps):
+    """A tap polygon with a hole around the whole box."""
+    if g["ring"] == "none" or box.empty():
+        return []
+    inside = db.Region(box)
+    if any((inside - db.Region(db.Polygon(list(p.each_point_hole(h))))).is_empty()
+           for p in taps[g["ring"]] for h in range(p.holes())):
+        return []
+    return [f"no closed {g['ring']} ring around group {g['name']}"]
 
 
 def letter(dev, g):
-    """A, B, D (dummy) or ? (a group device that is neither) for one gate."""
-    a, b, s = g["halves"]["A"], g["halves"]["B"], g["common"]
-    if dev["g"] == s and dev["s"] == s and dev["d"] == s:
+    """The device a gate belongs to, D for a dummy, ? for neither."""
+    c = g["common"]
+    if dev["g"] == c and dev["s"] == c and dev["d"] == c:
         return "D"
-    ina, inb = a in (dev["s"], dev["d"]), b in (dev["s"], dev["d"])
-    return "A" if ina and not inb else "B" if inb and not ina else "?"
+    # By source and drain only: a diode-connected reference has its drain on the gate net.
+    hit = [k for k, net in g["devices"].items() if net in (dev["s"], dev["d"])]
+    return hit[0] if len(hit) == 1 else "?"
 
 
 def pairs(letters):
     return " ".join(letters[i:i + 2] for i in range(0, len(letters), 2)) or "(none)"
 
 
-def check_group(cell, g, devices, diffs, taps, dbu, verbose):
-    """Findings of one group; prints them and the group's summary. Returns the finding count."""
-    tag = f"{cell}: {g['name']}"
+def check_mos(g, cell, verbose):
+    tag = f"{cell['name']}: {g['name']}"
     out = []
-    nets = {g["common"], g["halves"]["A"], g["halves"]["B"]}
-    mine = [d for d in devices if d["type"] == DEVICES[g["device"]]
+    nets = {g["common"], *g["devices"].values()}
+    mine = [d for d in cell["devices"] if d["type"] == DEVICES[g["device"]]
             and (d["s"] in nets or d["d"] in nets)]
-    # Rows: the diffusion polygons holding the group's gates, bottom to top.
+
+    # rows bottom to top
+    diffs, dbu = cell["diffs"], cell["dbu"]
     rows = {}
     for d in mine:
         pt = db.Point(round(d["x"] / dbu), round(d["y"] / dbu))
@@ -160,68 +229,144 @@ def check_group(cell, g, devices, diffs, taps, dbu, verbose):
                 break
     order = sorted(rows, key=lambda i: (diffs[i].bbox().bottom, diffs[i].bbox().left))
     if len(order) != g["rows"]:
-        out.append(f"{len(order)} row{'s' * (len(order) != 1)} of group gates, {g['rows']} stated")
+        out.append(f"{len(order)} row{plural(len(order))} of group gates, {g['rows']} stated")
+
+    # dummies and pattern
     k = g["dummies"]
     for n, i in enumerate(order, 1):
         seq = "".join(letter(d, g) for d in sorted(rows[i], key=lambda d: d["x"]))
-        left = len(seq) - len(seq.lstrip("D"))
-        right = len(seq) - len(seq.rstrip("D")) if left < len(seq) else 0
-        inner = seq.count("D") - left - right
-        for end, m in (("left", left), ("right", right)):
-            if m != k:
-                out.append(f"row {n}: {m} dummy gate{'s' * (m != 1)} at the {end} end, {k} stated")
-        if inner:
-            out.append(f"row {n}: {inner} dummy gate{'s' * (inner != 1)} inside the row")
+        out += [f"row {n}: {line}" for line in ends(seq, k, "dummy gate")]
         found = seq.replace("D", "")
         if n <= len(g["pattern"]):
             stated = g["pattern"][n - 1]
             if found != "".join(stated.split()):
                 out.append(f"row {n}: pattern {pairs(found)} found, {stated} stated")
-    # Ring: a tap polygon with a hole around all the group's diffusion.
+
     box = db.Box()
     for i in order:
         box += diffs[i].bbox()
-    if g["ring"] != "none" and not box.empty():
-        inside = db.Region(box)
-        closed = any((inside - db.Region(db.Polygon(list(p.each_point_hole(h))))).is_empty()
-                     for p in taps[g["ring"]] for h in range(p.holes()))
-        if not closed:
-            out.append(f"no closed {g['ring']} ring around group {g['name']}")
-    # Centroid: the gate-area-weighted mean of each half's gate centres.
+    out += ring(g, box, cell["taps"])
+
+    # centroids weighted by gate area
     cen = {}
-    for h in "AB":
+    for h in g["devices"]:
         gs = [d for d in mine if letter(d, g) == h]
         a = sum(d["area"] for d in gs)
         cen[h] = (sum(d["x"] * d["area"] for d in gs) / a,
                   sum(d["y"] * d["area"] for d in gs) / a) if gs else None
         if verbose and gs:
             print(f"{tag}: centroid {h} = ({cen[h][0]:.4f}, {cen[h][1]:.4f}) um")
-    if None in cen.values():
-        out.append("half " + " and ".join(h for h in "AB" if cen[h] is None) + " has no gates")
-        dx = dy = float("nan")
-    else:
-        dx, dy = cen["A"][0] - cen["B"][0], cen["A"][1] - cen["B"][1]
-        # Strictly closer than one grid step (1e-9 absorbs float rounding of exact steps).
-        if g["centroid"] and not (abs(dx) < GRID - 1e-9 and abs(dy) < GRID - 1e-9):
-            out.append(f"centroids of A and B differ by ({dx:.4f}, {dy:.4f}) um, "
+    empty = [h for h in g["devices"] if cen[h] is None]
+    if empty:
+        one, more = ("half", "halves") if g["kind"] == "pair" else ("device", "devices")
+        out.append(f"{one} {empty[0]} has no gates" if len(empty) == 1 else
+                   f"{more} {' and '.join(empty)} have no gates")
+    ref = g["reference"]
+    offsets = []
+    for h in g["devices"]:
+        if h == ref or cen[ref] is None or cen[h] is None:
+            continue
+        dx, dy = cen[ref][0] - cen[h][0], cen[ref][1] - cen[h][1]
+        z = lambda v: round(v, 3) + 0.0   # no "-0.000" from float noise
+        offsets.append(f"{ref}-{h}=({z(dx):.3f},{z(dy):.3f})")
+        # strictly closer than one grid step
+        if g["centroid"] and not (abs(dx) < GRID - EPS and abs(dy) < GRID - EPS):
+            out.append(f"centroids of {ref} and {h} differ by ({dx:.4f}, {dy:.4f}) um, "
                        f"one grid step {GRID} um or more")
+    return out, (f"rows {len(order)}, dummies {k}, ring {g['ring']}, "
+                 f"centroid {', '.join(offsets) or '(none)'} um")
+
+
+def odd_ones(units, key, what):
+    """Units whose value of key is one grid step or more off the most common value."""
+    groups = []
+    for i, u in enumerate(units):
+        for members in groups:
+            if abs(u[key] - units[members[0]][key]) < GRID - EPS:
+                members.append(i)
+                break
+        else:
+            groups.append([i])
+    if len(groups) == 1:
+        return []
+    size = sorted((len(members) for members in groups), reverse=True)
+    if size[0] == size[1]:
+        # no majority to hold the others against
+        return [f"{what} differs among units: " + ", ".join(
+            f"{units[members[0]][key]:.3f} um (unit{plural(len(members))} {' '.join(str(i + 1) for i in members)})"
+            for members in groups)]
+    most = max(groups, key=len)
+    return [f"unit {i + 1}: {what} {units[i][key]:.3f} um, most units {units[most[0]][key]:.3f} um"
+            for members in groups if members is not most for i in members]
+
+
+def check_resistors(g, cell, verbose):
+    tag = f"{cell['name']}: {g['name']}"
+    units = sorted(cell["units"], key=lambda u: u["x"])
+    if not units:
+        return ["no res_xhigh_po unit (66/13 under 66/20) in the cell"], ""
+    out = []
+    for what, key in (("W", "w"), ("L", "l"), ("bottom edge y", "y")):
+        out += odd_ones(units, key, what)
+
+    # heads, left to right
+    dummynet = g["dummynet"]
+    seq = ""
+    for n, u in enumerate(units, 1):
+        top, bottom = u["heads"]
+        if verbose:
+            print(f"{tag}: unit {n} at x {u['x']:.3f} um: heads {bottom} and {top}")
+        if not u["urpm"]:
+            out.append(f"unit {n}: no URPM (79/20) over its body: not res_xhigh_po")
+        for end, net, reached in (("top", top, u["reached"][0]), ("bottom", bottom, u["reached"][1])):
+            if net is None:
+                out.append(f"unit {n}: no poly head at its {end} end")
+            elif not reached:
+                out.append(f"unit {n}: its {end} head reaches no li")
+        if top == bottom == dummynet:
+            seq += "D"
+            continue
+        seq += "U"
+        if None in (top, bottom):
+            continue
+        if top == bottom:
+            out.append(f"unit {n}: both heads on net {top}")
+        elif dummynet in (top, bottom):
+            out.append(f"unit {n}: one head on {dummynet}, the other on {bottom if top == dummynet else top}")
+    out += ends(seq, g["dummies"], "dummy unit")
+    active = seq.count("U")
+    if active != g["units"]:
+        out.append(f"{active} active unit{plural(active)}, {g['units']} stated")
+
+    box = db.Box()
+    for u in units:
+        box += u["box"]
+    out += ring(g, box, cell["taps"])
+    u = units[0]
+    return out, (f"units {active}, dummies {g['dummies']}, ring {g['ring']}, "
+                 f"W {u['w']:.3f} L {u['l']:.3f} um")
+
+
+def check_group(g, cell, verbose):
+    """Prints the group's findings and summary; returns the finding count."""
+    tag = f"{cell['name']}: {g['name']}"
+    check = check_resistors if g["kind"] == "resistors" else check_mos
+    out, summary = check(g, cell, verbose)
     for line in out:
         print(f"{tag}: {line}")
     if out:
-        print(f"{tag}: miss ({len(out)} finding{'s' * (len(out) != 1)})")
+        print(f"{tag}: miss ({len(out)} finding{plural(len(out))})")
     else:
-        z = lambda v: round(v, 3) + 0.0   # no "-0.000" from float noise
-        print(f"{tag}: ok (rows {len(order)}, dummies {k}, ring {g['ring']}, "
-              f"centroid dA=({z(dx):.3f},{z(dy):.3f}) um)")
+        print(f"{tag}: ok ({summary})")
     return len(out)
 
 
 def check_file(path, gdsdir, verbose):
     """Exit status of one .match file: 0, 1 or 2."""
-    cell = os.path.splitext(os.path.basename(path))[0]
+    name = os.path.splitext(os.path.basename(path))[0]
     try:
         groups = read_match(path)
-        gds = os.path.join(gdsdir, cell + ".gds")
+        gds = os.path.join(gdsdir, name + ".gds")
         if not os.path.isfile(gds):
             raise InputError(f"no layout {gds}")
         layout = db.Layout()
@@ -229,21 +374,23 @@ def check_file(path, gdsdir, verbose):
             layout.read(gds)
         except RuntimeError as e:
             raise InputError(f"cannot read {gds}: {e}")
-        top = layout.cell(cell)
+        top = layout.cell(name)
         if top is None:
-            raise InputError(f"{gds} has no cell {cell}")
+            raise InputError(f"{gds} has no cell {name}")
     except InputError as e:
-        print(f"{cell}: error: {e}")
+        print(f"{name}: error: {e}")
         return 2
-    devices, diffs, taps, dbu = extract(layout, top)
-    misses = sum(check_group(cell, g, devices, diffs, taps, dbu, verbose) for g in groups)
+    cell = dict(extract(layout, top), name=name)
+    misses = sum(check_group(g, cell, verbose) for g in groups)
     return 1 if misses else 0
 
 
 def main(argv):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--gds", required=True, help="folder holding NAME.gds")
-    ap.add_argument("-v", action="store_true", help="print each group's centroids of A and B")
+    ap = argparse.ArgumentParser(
+        description="Matching rule of cirpave: checks each cell's GDS against its NAME.match. "
+                    "Exit 0: every group passes; 1: a finding; 2: a missing or unreadable input.")
+    ap.add_argument("--gds", required=True, help="folder holding NAME.gds (top cell NAME)")
+    ap.add_argument("-v", action="store_true", help="print centroids and resistor heads")
     ap.add_argument("match", nargs="+", help="NAME.match files")
     args = ap.parse_args(argv)   # argparse exits 2 on missing arguments
     try:

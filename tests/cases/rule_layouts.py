@@ -1,26 +1,27 @@
-"""Small hand-drawn layouts and .match files for the matching rule's tests (tests/rule).
-
-Only the layers rules/match.py reads are drawn, and the layouts need not be DRC clean.
-Geometry (um, on the 5 nm grid):
-  - a row is one diffusion strip from x = 0 to x = n + 0.5, from y = y0 to y0 + w;
-  - finger i is a poly gate 0.5 long centred at x = 0.75 + i (pitch 1.0), so its gate
-    area is 0.5 * w; source/drain stripe j lies between x = j and x = j + 0.5;
-  - row r starts at y0 = the sum of (w + 2.0) over the rows below it;
-  - the tap ring's inner edge stands `margin` (1.0) from the box of all diffusion, 0.41 wide.
-A gate's poly runs from 0.2 below its row to 1.0 above it, with its contact 0.8 above.
-Each stripe and each gate gets licon, li, mcon and met1 with its net's name as a met1
-label, so net names reach the rule through its extracted connectivity.
-Row tokens: "D" a dummy finger (gate, source and drain on s), "AA" / "BB" two fingers
-of half A / B sharing a drain da / db, with s on both outer stripes.
-"""
 import klayout.db as db
 
+# Only the layers rules/match.py reads are drawn, and the layouts need not be DRC clean.
 DBU = 0.001
 TAP_W = 0.41     # ring width, cirpave's R(tap_w)
 TAP_SP = 0.27    # sky130 difftap.3, the least tap-to-tap space: the narrowest gap a real ring leaves
-LAYERS = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "nwell": (64, 20),
-          "nsdm": (93, 44), "psdm": (94, 20), "licon": (66, 44), "li": (67, 20),
-          "mcon": (67, 44), "met1": (68, 20), "met1_label": (68, 5)}
+LAYERS = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),
+          "urpm": (79, 20), "nwell": (64, 20), "nsdm": (93, 44), "psdm": (94, 20),
+          "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+          "met1_label": (68, 5)}
+
+# gate and drain net of each device letter
+PAIR_NETS = {"A": ("ga", "da"), "B": ("gb", "db")}
+MIRROR_NETS = {"R": ("g", "g"), "A": ("g", "da"), "B": ("g", "db"), "C": ("g", "dc")}
+MIRROR_ROW = "D BB RR AA BB BB AA RR BB D"
+
+# res_xhigh_po units as Magic writes them: the 66/13 marker reaches 0.08 into each head
+RES_W = 5.73
+RES_L = 8.0
+RES_PITCH = 7.0
+HEAD = 2.16
+MARKER_OVER = 0.08
+URPM_OVER = 0.2
+RES_ROW = (("vss", "vss"), ("n0", "n1"), ("n1", "n2"), ("n2", "n3"), ("n3", "n4"), ("vss", "vss"))
 
 
 def um(v):
@@ -41,26 +42,31 @@ class Drawing:
         self.shapes(layer).insert(b)
         return b
 
-    def contact(self, net, x, y):
+    def contact(self, net, x, y, licon=True):
         """A licon-li-mcon-met1 stack at (x, y) named net by a met1 label."""
-        self.box("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        if licon:
+            self.box("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
         self.box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
         for layer in ("li", "met1"):
             self.box(layer, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
         self.shapes("met1_label").insert(db.Text(net, db.Trans(um(x), um(y))))
 
-    def row(self, y0, w, tokens, implant, shift):
-        """One row of fingers; shift maps a finger index to a gate offset in x (um)."""
+    def row(self, y0, w, tokens, implant, shift, nets):
+        """One row of fingers from x = 0, y = y0; shift maps a finger index to a gate offset in x (um).
+        Finger i is a gate 0.5 long centred at x = 0.75 + i, so its gate area is 0.5 * w.
+        Source/drain stripe j lies between x = j and x = j + 0.5. A token D is a dummy finger
+        (gate, source and drain on s), XX two fingers of device X sharing its drain, with s
+        on both outer stripes."""
         gates, stripes = [], ["s"]
         for t in tokens.split():
             if t == "D":
                 gates.append("s")
                 stripes.append("s")
             else:
-                assert t in ("AA", "BB"), t
-                h = t[0].lower()
-                gates += ["g" + h, "g" + h]
-                stripes += ["d" + h, "s"]
+                assert len(t) == 2 and t[0] == t[1] and t[0] in nets, t
+                gate, drain = nets[t[0]]
+                gates += [gate, gate]
+                stripes += [drain, "s"]
         n = len(gates)
         self.box("diff", 0, y0, n + 0.5, y0 + w)
         self.box(implant, 0, y0, n + 0.5, y0 + w)
@@ -74,7 +80,8 @@ class Drawing:
         return db.Box(0, um(y0), um(n + 0.5), um(y0 + w))
 
     def ring(self, kind, around, margin, gap):
-        """A tap ring; gap (um) cuts it open in the middle of its top side."""
+        """A tap ring 0.41 wide whose inner edge stands margin from around; gap (um) cuts
+        it open in the middle of its top side."""
         inner = around.enlarged(um(margin), um(margin))
         outer = inner.enlarged(um(TAP_W), um(TAP_W))
         r = db.Region(outer) - db.Region(inner)
@@ -84,22 +91,36 @@ class Drawing:
         implant = "psdm" if kind == "ptap" else "nsdm"
         for layer in ("tap", implant):
             self.shapes(layer).insert(r)
-        # The ring's contact on its left side, where no poly crosses.
+        # ring contact on the left side, where no poly crosses
         self.contact("vss" if kind == "ptap" else "vdd",
                      (outer.left + um(TAP_W) / 2) * DBU, outer.center().y * DBU)
         return outer
 
+    def unit(self, x0, bottom, top, w, l, dy, urpm, heads, top_licon):
+        """One resistor unit: body from (x0, dy) w wide and l long, heads below and above it."""
+        poly_end = HEAD if heads else MARKER_OVER
+        self.box("poly", x0, dy - poly_end, x0 + w, dy + l + poly_end)
+        self.box("polyres", x0, dy - MARKER_OVER, x0 + w, dy + l + MARKER_OVER)
+        outer = self.box("psdm", x0 - URPM_OVER, dy - poly_end - URPM_OVER,
+                         x0 + w + URPM_OVER, dy + l + poly_end + URPM_OVER)
+        if urpm:
+            self.shapes("urpm").insert(outer)
+        if heads:
+            self.contact(bottom, x0 + w / 2, dy - HEAD / 2)
+            self.contact(top, x0 + w / 2, dy + l + HEAD / 2, top_licon)
+        return outer
 
-def pair(path, top, rows=("D AA BB BB AA D",), device="nfet", ring="ptap", w=2.0,
-         margin=1.0, gap=0.0, shift=None, nwell=True):
-    """Draw a pair into the GDS file path with top cell `top`. rows: token strings bottom
-    to top, or (tokens, w) for a row of its own width. Returns the path."""
+
+def mos(path, top, rows=("D AA BB BB AA D",), nets=None, device="nfet", ring="ptap", w=2.0,
+        margin=1.0, gap=0.0, shift=None, nwell=True):
+    """Fingers into the GDS file path with top cell top. rows: token strings bottom to top,
+    or (tokens, w) for a row of its own width; each row starts 2.0 above the one below."""
     d = Drawing(top)
     implant = "nsdm" if device == "nfet" else "psdm"
     y0, box = 0.0, db.Box()
     for r in rows:
         tokens, rw = (r, w) if isinstance(r, str) else r
-        box += d.row(y0, rw, tokens, implant, shift or {})
+        box += d.row(y0, rw, tokens, implant, shift or {}, nets or PAIR_NETS)
         y0 += rw + 2.0
     outer = d.ring(ring, box, margin, gap) if ring != "none" else box
     if nwell and (device == "pfet" or ring == "ntap"):
@@ -108,8 +129,35 @@ def pair(path, top, rows=("D AA BB BB AA D",), device="nfet", ring="ptap", w=2.0
     return path
 
 
-MATCH = {"name": "pair", "device": "nfet", "halves": {"A": "da", "B": "db"}, "common": "s",
-         "rows": 1, "pattern": ["AA BB BB AA"], "dummies": 1, "ring": "ptap", "centroid": True}
+def resistors(path, top, units=RES_ROW, w=RES_W, l=RES_L, wider=None, longer=None,
+              raised=None, bare=(), headless=(), open_top=(), ring="ptap", margin=1.0, gap=0.0):
+    """A row of units side by side at RES_PITCH, each given by its (bottom, top) head nets.
+    wider, longer, raised map a unit index to an offset (um); bare units have no URPM,
+    headless units no poly heads, and the top head of an open_top unit no licon."""
+    d = Drawing(top)
+    box = db.Box()
+    for i, (bottom, top_net) in enumerate(units):
+        outer = d.unit(i * RES_PITCH, bottom, top_net, w + (wider or {}).get(i, 0.0),
+                       l + (longer or {}).get(i, 0.0), (raised or {}).get(i, 0.0),
+                       i not in bare, i not in headless, i not in open_top)
+        box += outer
+    if ring != "none":
+        d.ring(ring, box, margin, gap)
+    d.ly.write(str(path))
+    return path
+
+
+MATCHES = {
+    "pair": {"kind": "pair", "name": "pair", "device": "nfet", "halves": {"A": "da", "B": "db"},
+             "common": "s", "rows": 1, "pattern": ["AA BB BB AA"], "dummies": 1, "ring": "ptap",
+             "centroid": True},
+    "mirror": {"kind": "mirror", "name": "mirror", "device": "nfet",
+               "devices": {"R": "g", "A": "da", "B": "db"}, "common": "s", "rows": 1,
+               "pattern": ["BB RR AA BB BB AA RR BB"], "dummies": 1, "ring": "ptap",
+               "centroid": True},
+    "resistors": {"kind": "resistors", "name": "row", "units": 4, "dummies": 1,
+                  "dummynet": "vss", "ring": "ptap"},
+}
 
 
 def toml_value(v):
@@ -124,17 +172,23 @@ def toml_value(v):
     return str(v)
 
 
-def match(path, drop=(), **over):
-    """Write a one-group .match file: MATCH with keys replaced by `over`, keys in `drop` left out."""
-    g = dict(MATCH, **over)
+def match(path, base="pair", drop=(), **over):
+    """A one-group .match file: MATCHES[base] with keys replaced by over, keys in drop left out."""
+    g = dict(MATCHES[base], **over)
     lines = ["[[group]]"] + [f"{k} = {toml_value(v)}" for k, v in g.items() if k not in drop]
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def case(tmp_path, name="pair1", match_over=None, **layout):
-    """A cell NAME: tmp_path/gds/NAME.gds drawn by pair() and tmp_path/NAME.match.
-    Returns the .match path."""
+def case(tmp_path, name="pair1", base="pair", match_over=None, **layout):
+    """A cell NAME: tmp_path/gds/NAME.gds and tmp_path/NAME.match. Returns the .match path."""
     (tmp_path / "gds").mkdir(exist_ok=True)
-    pair(tmp_path / "gds" / f"{name}.gds", name, **layout)
-    return match(tmp_path / f"{name}.match", **(match_over or {}))
+    gds = tmp_path / "gds" / f"{name}.gds"
+    if base == "resistors":
+        resistors(gds, name, **layout)
+    else:
+        if base == "mirror":
+            layout.setdefault("rows", (MIRROR_ROW,))
+            layout.setdefault("nets", MIRROR_NETS)
+        mos(gds, name, **layout)
+    return match(tmp_path / f"{name}.match", base, **(match_over or {}))

@@ -1,8 +1,7 @@
-"""Tests of the matching rule rules/match.py on hand-drawn layouts (tests/cases/rule_layouts.py)
-and on the real cells. Run: $PYTHON_EXE -m pytest -q tests/rule"""
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -25,12 +24,12 @@ def check(tmp_path, match_over=None, **layout):
     return run(tmp_path / "gds", rl.case(tmp_path, match_over=match_over, **layout))
 
 
-# --- clean pairs pass -------------------------------------------------------------------
+# clean pairs pass
 
 def test_clean_nfet_pair_passes(tmp_path):
     rc, out = check(tmp_path)
     assert rc == 0, out
-    assert "pair1: pair: ok (rows 1, dummies 1, ring ptap, centroid dA=(0.000,0.000) um)" in out
+    assert "pair1: pair: ok (rows 1, dummies 1, ring ptap, centroid A-B=(0.000,0.000) um)" in out
 
 
 def test_clean_pfet_two_row_pair_passes(tmp_path):
@@ -40,7 +39,7 @@ def test_clean_pfet_two_row_pair_passes(tmp_path):
     assert rc == 0, out
 
 
-# --- ring -----------------------------------------------------------------------------
+# ring
 
 @pytest.mark.parametrize("gap", [rl.TAP_SP, 0.005])
 def test_ring_with_a_gap_misses(tmp_path, gap):
@@ -75,7 +74,7 @@ def test_ring_none_asks_for_no_ring(tmp_path):
     assert rc == 0, out
 
 
-# --- dummies --------------------------------------------------------------------------
+# dummies
 
 @pytest.mark.parametrize("rows, line", [
     ("AA BB BB AA D", "row 1: 0 dummy gates at the left end, 1 stated"),
@@ -90,7 +89,7 @@ def test_dummies_at_each_end(tmp_path, rows, line):
     assert out.count("dummy gate") == 1, out    # the other end is not reported
 
 
-# --- rows and pattern -----------------------------------------------------------------
+# rows and pattern
 
 @pytest.mark.parametrize("drawn, stated, line", [
     (("D AA BB D", "D BB AA D"), ["BB AA", "AA BB"], "row 1: pattern AA BB found, BB AA stated"),
@@ -115,7 +114,7 @@ def test_pattern_misses(tmp_path):
     assert rc == 1 and "row 1: pattern AA BB AA BB found, AA BB BB AA stated" in out, out
 
 
-# --- centroid -------------------------------------------------------------------------
+# centroid
 # Moving one of A's four equal gates by dx moves A's centroid by dx / 4.
 
 @pytest.mark.parametrize("dx", [0.02, -0.02])
@@ -163,7 +162,261 @@ def test_centroids_by_hand(tmp_path):
     assert rc == 1 and "centroids of A and B differ by (-0.6667, 0.0000) um" in out, out
 
 
-# --- missing or unreadable inputs: exit 2 ---------------------------------------------
+# clean mirrors pass
+
+def mirror(tmp_path, match_over=None, **layout):
+    return run(tmp_path / "gds", rl.case(tmp_path, "mirror1", "mirror", match_over, **layout))
+
+
+def test_clean_mirror_passes(tmp_path):
+    # R is diode-connected: its drains sit on g, the gate net of every finger.
+    rc, out = mirror(tmp_path)
+    assert rc == 0, out
+    assert ("mirror1: mirror: ok (rows 1, dummies 1, ring ptap, "
+            "centroid R-A=(0.000,0.000), R-B=(0.000,0.000) um)") in out, out
+
+
+def test_clean_pfet_mirror_without_diode_passes(tmp_path):
+    nets = dict(rl.MIRROR_NETS, R=("g", "dr"))
+    rc, out = mirror(tmp_path, rows=("D D AA RR BB CC CC BB RR AA D D",), nets=nets, device="pfet",
+                     ring="ntap", match_over=dict(
+                         device="pfet", ring="ntap", dummies=2, pattern=["AA RR BB CC CC BB RR AA"],
+                         devices={"R": "dr", "A": "da", "B": "db", "C": "dc"}))
+    assert rc == 0, out
+    assert "R-A=(0.000,0.000), R-B=(0.000,0.000), R-C=(0.000,0.000) um)" in out, out
+
+
+# mirror dummies, pattern, ring
+
+@pytest.mark.parametrize("rows, line", [
+    ("BB RR AA BB BB AA RR BB D", "row 1: 0 dummy gates at the left end, 1 stated"),
+    ("D BB RR AA BB BB AA RR BB", "row 1: 0 dummy gates at the right end, 1 stated"),
+    ("D D BB RR AA BB BB AA RR BB D", "row 1: 2 dummy gates at the left end, 1 stated"),
+    ("D BB RR AA BB BB AA RR BB D D", "row 1: 2 dummy gates at the right end, 1 stated"),
+    ("D BB RR AA BB D BB AA RR BB D", "row 1: 1 dummy gate inside the row"),
+])
+def test_mirror_dummies_at_each_end(tmp_path, rows, line):
+    rc, out = mirror(tmp_path, rows=(rows,))
+    assert rc == 1 and f"mirror1: mirror: {line}" in out, out
+    assert out.count("dummy gate") == 1, out
+
+
+def test_mirror_pattern_misses(tmp_path):
+    rc, out = mirror(tmp_path, rows=("D BB AA RR BB BB AA RR BB D",))
+    assert rc == 1 and "row 1: pattern BB AA RR BB BB AA RR BB found, BB RR AA BB BB AA RR BB stated" in out, out
+
+
+def test_mirror_device_without_gates_misses(tmp_path):
+    rc, out = mirror(tmp_path, match_over=dict(devices={"R": "g", "A": "da", "B": "db", "C": "dc"},
+                                               pattern=["BB RR AA CC CC AA RR BB"]))
+    assert rc == 1 and "mirror1: mirror: device C has no gates" in out, out
+
+
+@pytest.mark.parametrize("gap", [rl.TAP_SP, 0.005])
+def test_mirror_ring_with_a_gap_misses(tmp_path, gap):
+    rc, out = mirror(tmp_path, gap=gap)
+    assert rc == 1 and "mirror1: mirror: no closed ptap ring around group mirror" in out, out
+
+
+# mirror centroids
+# Fingers of the row D BB RR AA BB BB AA RR BB D: R 3, 4, 13, 14; A 5, 6, 11, 12; B the other eight.
+# Moving one of a device's n equal gates by dx moves its centroid by dx / n.
+
+@pytest.mark.parametrize("device, finger, n", [("A", 5, 4), ("A", 12, 4), ("B", 1, 8), ("B", 16, 8)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_output_one_grid_step_from_r_misses(tmp_path, device, finger, n, sign):
+    dx = sign * 0.005 * n
+    rc, out = mirror(tmp_path, shift={finger: dx})
+    assert rc == 1 and f"centroids of R and {device} differ by ({-dx / n:.4f}, 0.0000) um" in out, out
+    other = "B" if device == "A" else "A"
+    assert f"centroids of R and {other}" not in out, out
+
+
+@pytest.mark.parametrize("finger, n", [(5, 4), (16, 8)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_output_half_a_grid_step_from_r_passes(tmp_path, finger, n, sign):
+    rc, out = mirror(tmp_path, shift={finger: sign * 0.0025 * n})
+    assert rc == 0, out
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_reference_one_grid_step_off_misses_every_output(tmp_path, sign):
+    rc, out = mirror(tmp_path, shift={3: sign * 0.02})
+    for device in "AB":
+        assert f"centroids of R and {device} differ by ({sign * 0.005:.4f}, 0.0000) um" in out, out
+    assert rc == 1 and "miss (2 findings)" in out, out
+
+
+def test_mirror_centroid_false_lets_an_offset_pass(tmp_path):
+    rc, out = mirror(tmp_path, shift={5: 0.02}, match_over=dict(centroid=False))
+    assert rc == 0, out
+
+
+def test_mirror_centroids_by_hand(tmp_path):
+    # Row 1 (w 2, y 0..2): D R R A A B B D, gates at x 0.75 + i; row 2 (w 1, y 4..5): D B B A A R R D.
+    # Gate areas 0.5 * w: 1.0 in row 1, 0.5 in row 2; gate centres y 1.0 and 4.5.
+    m = rl.case(tmp_path, "mirror1", "mirror", rows=(("D RR AA BB D", 2.0), ("D BB AA RR D", 1.0)),
+                match_over=dict(rows=2, pattern=["RR AA BB", "BB AA RR"]))
+    rc, out = run(tmp_path / "gds", m, v=True)
+    a1, a2 = 1.0, 0.5
+    y = (1.0 * a1 * 2 + 4.5 * a2 * 2) / (2 * a1 + 2 * a2)                      # 2.1667
+    rx = (1.75 * a1 + 2.75 * a1 + 5.75 * a2 + 6.75 * a2) / (2 * a1 + 2 * a2)   # 3.5833
+    ax = (3.75 * a1 + 4.75 * a1 + 3.75 * a2 + 4.75 * a2) / (2 * a1 + 2 * a2)   # 4.2500
+    bx = (5.75 * a1 + 6.75 * a1 + 1.75 * a2 + 2.75 * a2) / (2 * a1 + 2 * a2)   # 4.9167
+    got = {h: tuple(map(float, re.search(rf"centroid {h} = \(([-\d.]+), ([-\d.]+)\) um", out).groups()))
+           for h in "RAB"}
+    assert got["R"] == pytest.approx((rx, y), abs=5e-5), out
+    assert got["A"] == pytest.approx((ax, y), abs=5e-5), out
+    assert got["B"] == pytest.approx((bx, y), abs=5e-5), out
+    assert rc == 1, out
+    assert "centroids of R and A differ by (-0.6667, 0.0000) um" in out, out
+    assert "centroids of R and B differ by (-1.3333, 0.0000) um" in out, out
+
+
+# resistor rows
+# RES_ROW: a dummy on vss, four units in series from n0 to n4, a dummy on vss.
+
+def resistors(tmp_path, match_over=None, v=False, **layout):
+    return run(tmp_path / "gds", rl.case(tmp_path, "row1", "resistors", match_over, **layout), v=v)
+
+
+def test_clean_resistor_row_passes(tmp_path):
+    rc, out = resistors(tmp_path)
+    assert rc == 0, out
+    # L is the 66/13 marker's, 0.08 longer at each end than the drawn body.
+    assert "row1: row: ok (units 4, dummies 1, ring ptap, W 5.730 L 8.160 um)" in out, out
+
+
+def test_resistor_row_without_ring_passes(tmp_path):
+    rc, out = resistors(tmp_path, ring="none", units=rl.RES_ROW[1:-1],
+                        match_over=dict(ring="none", dummies=0))
+    assert rc == 0, out
+
+
+def test_resistor_heads_printed(tmp_path):
+    rc, out = resistors(tmp_path, v=True)
+    assert rc == 0 and "row1: row: unit 2 at x 9.865 um: heads n0 and n1" in out, out
+
+
+@pytest.mark.parametrize("gap", [rl.TAP_SP, 0.005])
+def test_resistor_ring_with_a_gap_misses(tmp_path, gap):
+    rc, out = resistors(tmp_path, gap=gap)
+    assert rc == 1 and "row1: row: no closed ptap ring around group row" in out, out
+
+
+def test_resistor_ring_of_the_wrong_type_misses(tmp_path):
+    rc, out = resistors(tmp_path, match_over=dict(ring="ntap"))
+    assert rc == 1 and "row1: row: no closed ntap ring around group row" in out, out
+
+
+DUMMY = ("vss", "vss")
+
+
+@pytest.mark.parametrize("units, line", [
+    (rl.RES_ROW[1:], "0 dummy units at the left end, 1 stated"),
+    (rl.RES_ROW[:-1], "0 dummy units at the right end, 1 stated"),
+    ((DUMMY,) + rl.RES_ROW, "2 dummy units at the left end, 1 stated"),
+    (rl.RES_ROW + (DUMMY,), "2 dummy units at the right end, 1 stated"),
+    (rl.RES_ROW[:3] + (DUMMY,) + rl.RES_ROW[3:], "1 dummy unit inside the row"),
+])
+def test_dummy_units_at_each_end(tmp_path, units, line):
+    rc, out = resistors(tmp_path, units=units)
+    assert rc == 1 and f"row1: row: {line}" in out, out
+    assert out.count("dummy unit") == 1 and "active unit" not in out, out
+
+
+@pytest.mark.parametrize("index, units, line", [
+    (0, (("vss", "n9"),) + rl.RES_ROW[1:], "0 dummy units at the left end, 1 stated"),
+    (5, rl.RES_ROW[:-1] + (("n9", "vss"),), "0 dummy units at the right end, 1 stated"),
+])
+def test_dummy_with_one_head_off_dummynet_misses(tmp_path, index, units, line):
+    rc, out = resistors(tmp_path, units=units)
+    assert rc == 1 and f"row1: row: unit {index + 1}: one head on vss, the other on n9" in out, out
+    assert line in out and "5 active units, 4 stated" in out, out
+
+
+def test_active_unit_shorted_misses(tmp_path):
+    units = rl.RES_ROW[:2] + (("n1", "n1"),) + rl.RES_ROW[3:]
+    rc, out = resistors(tmp_path, units=units)
+    assert rc == 1 and "row1: row: unit 3: both heads on net n1" in out, out
+    assert "miss (1 finding)" in out, out
+
+
+def test_active_unit_on_dummynet_misses(tmp_path):
+    units = rl.RES_ROW[:2] + (("vss", "n2"),) + rl.RES_ROW[3:]
+    rc, out = resistors(tmp_path, units=units)
+    assert rc == 1 and "row1: row: unit 3: one head on vss, the other on n2" in out, out
+    assert "miss (1 finding)" in out, out
+
+
+@pytest.mark.parametrize("stated", [3, 5])
+def test_active_count_one_off_misses(tmp_path, stated):
+    rc, out = resistors(tmp_path, match_over=dict(units=stated))
+    assert rc == 1 and f"row1: row: 4 active units, {stated} stated" in out, out
+
+
+@pytest.mark.parametrize("index", [0, 2])
+def test_body_without_urpm_misses(tmp_path, index):
+    rc, out = resistors(tmp_path, bare={index})
+    assert rc == 1 and f"row1: row: unit {index + 1}: no URPM (79/20) over its body: not res_xhigh_po" in out, out
+    assert "miss (1 finding)" in out, out
+
+
+def test_unit_without_heads_misses(tmp_path):
+    rc, out = resistors(tmp_path, headless={2})
+    assert rc == 1, out
+    for end in ("top", "bottom"):
+        assert f"row1: row: unit 3: no poly head at its {end} end" in out, out
+
+
+def test_head_without_licon_misses(tmp_path):
+    rc, out = resistors(tmp_path, open_top={2})
+    assert rc == 1 and "row1: row: unit 3: its top head reaches no li" in out, out
+    assert "miss (1 finding)" in out, out
+
+
+def test_no_resistor_in_the_cell_misses(tmp_path):
+    (tmp_path / "gds").mkdir()
+    rl.mos(tmp_path / "gds" / "row1.gds", "row1")
+    rc, out = run(tmp_path / "gds", rl.match(tmp_path / "row1.match", "resistors"))
+    assert rc == 1 and "row1: row: no res_xhigh_po unit (66/13 under 66/20) in the cell" in out, out
+
+
+# unit sizes and the row: the odd one out, first and last
+
+@pytest.mark.parametrize("index", [0, 5, 2])
+@pytest.mark.parametrize("step", [0.005, -0.005])
+@pytest.mark.parametrize("what, key, value", [("W", "wider", 5.73), ("L", "longer", 8.16)])
+def test_odd_unit_size_misses(tmp_path, index, step, what, key, value):
+    rc, out = resistors(tmp_path, **{key: {index: step}})
+    line = f"row1: row: unit {index + 1}: {what} {value + step:.3f} um, most units {value:.3f} um"
+    assert rc == 1 and line in out and "miss (1 finding)" in out, out
+
+
+@pytest.mark.parametrize("key", ["wider", "longer"])
+def test_unit_size_just_inside_the_limit_passes(tmp_path, key):
+    rc, out = resistors(tmp_path, **{key: {2: 0.004}})
+    assert rc == 0, out
+
+
+@pytest.mark.parametrize("wide, line", [
+    ((0, 1, 2), "W differs among units: 5.735 um (units 1 2 3), 5.730 um (units 4 5 6)"),
+    ((3, 4, 5), "W differs among units: 5.730 um (units 1 2 3), 5.735 um (units 4 5 6)"),
+])
+def test_unit_widths_split_evenly_miss(tmp_path, wide, line):
+    rc, out = resistors(tmp_path, wider={i: 0.005 for i in wide})
+    assert rc == 1 and f"row1: row: {line}" in out and "miss (1 finding)" in out, out
+
+
+@pytest.mark.parametrize("index", [0, 5])
+@pytest.mark.parametrize("dy, y", [(0.005, -0.075), (-0.005, -0.085), (12.0, 11.92)])
+def test_unit_out_of_the_row_misses(tmp_path, index, dy, y):
+    rc, out = resistors(tmp_path, raised={index: dy})
+    line = f"row1: row: unit {index + 1}: bottom edge y {y:.3f} um, most units -0.080 um"
+    assert rc == 1 and line in out and "miss (1 finding)" in out, out
+
+
+# missing or unreadable inputs: exit 2
 
 def test_no_arguments():
     assert subprocess.run([sys.executable, str(RULE)], capture_output=True).returncode == 2
@@ -183,7 +436,7 @@ def test_unreadable_gds(tmp_path):
 
 def test_missing_top_cell(tmp_path):
     (tmp_path / "gds").mkdir()
-    rl.pair(tmp_path / "gds" / "pair1.gds", "other")
+    rl.mos(tmp_path / "gds" / "pair1.gds", "other")
     rc, out = run(tmp_path / "gds", rl.match(tmp_path / "pair1.match"))
     assert rc == 2 and "has no cell pair1" in out, out
 
@@ -198,18 +451,46 @@ def test_garbled_match(tmp_path, text):
     assert run(tmp_path / "gds", m)[0] == 2
 
 
-@pytest.mark.parametrize("drop, over", [
-    (("ring",), {}),                    # a missing key
-    ((), {"rows": "1"}),                # a wrong type
-    ((), {"dummies": True}),            # a bool is no count
-    ((), {"ring": "deep"}),             # an unknown ring type
-    ((), {"device": "npn"}),            # an unknown device
-    ((), {"colour": "red"}),            # an unknown key
-    ((), {"pattern": ["AA BB", "BB AA"]}),  # two pattern rows for rows = 1
+@pytest.mark.parametrize("base, drop, over", [
+    ("pair", ("ring",), {}),                       # a missing key
+    ("pair", (), {"rows": "1"}),                   # a wrong type
+    ("pair", (), {"dummies": True}),               # a bool is no count
+    ("pair", (), {"ring": "deep"}),                # an unknown ring type
+    ("pair", (), {"device": "npn"}),               # an unknown device
+    ("pair", (), {"colour": "red"}),               # an unknown key
+    ("pair", (), {"pattern": ["AA BB", "BB AA"]}),  # two pattern rows for rows = 1
+    ("pair", (), {"halves": {"A": "da", "B": "da"}}),   # two halves on one net
+    ("pair", (), {"devices": {"R": "g", "A": "da"}}),   # a key of a mirror
+    ("pair", (), {"units": 4}),                    # a key of a resistor row
+    ("pair", ("kind",), {}),                       # no kind
+    ("mirror", ("kind",), {}),
+    ("resistors", ("kind",), {}),
+    ("pair", (), {"kind": "capacitor"}),           # an unknown kind
+    ("pair", (), {"kind": 3}),                     # a kind that is no string
+    ("mirror", (), {"halves": {"A": "da", "B": "db"}}),  # a key of a pair
+    ("mirror", ("devices",), {}),
+    ("mirror", (), {"devices": "g"}),
+    ("mirror", (), {"devices": {"A": "da", "B": "db"}}),    # no R
+    ("mirror", (), {"devices": {"R": "g"}}),                # no output
+    ("mirror", (), {"devices": {"R": "g", "D": "dd"}}),     # D is the dummy's letter
+    ("mirror", (), {"devices": {"R": "g", "A": "db", "B": "db"}}),  # two devices on one net
+    ("mirror", (), {"devices": {"R": "g", "A": "s", "B": "db"}}),   # a device on the common net
+    ("mirror", (), {"devices": {"R": "g", "A": 1, "B": "db"}}),
+    ("mirror", (), {"pattern": ["BB RR AA CC CC AA RR BB"]}),       # a letter of no device
+    ("resistors", (), {"device": "nfet"}),         # a key of a transistor group
+    ("resistors", (), {"pattern": ["AA"]}),
+    ("resistors", ("dummynet",), {}),
+    ("resistors", ("units",), {}),
+    ("resistors", (), {"units": "4"}),
+    ("resistors", (), {"units": True}),
+    ("resistors", (), {"units": 0}),
+    ("resistors", (), {"dummies": -1}),
+    ("resistors", (), {"dummynet": 0}),
+    ("resistors", (), {"ring": "deep"}),
 ])
-def test_bad_match_keys(tmp_path, drop, over):
+def test_bad_match_keys(tmp_path, base, drop, over):
     m = rl.case(tmp_path)
-    rl.match(m, drop=drop, **over)
+    rl.match(m, base, drop=drop, **over)
     rc, out = run(tmp_path / "gds", m)
     assert rc == 2 and "error" in out, out
 
@@ -222,15 +503,17 @@ def test_exit_2_wins_over_1(tmp_path, order):
     assert rc == 2 and "no closed ptap ring" in out and "no layout" in out, out
 
 
-# --- the real cells -------------------------------------------------------------------
+# the real cells
 
 def test_real_cells_pass():
     # make builds build/gds when it is missing or stale; a failed build fails the test.
-    b = subprocess.run(["make", "-j8", "cells"], cwd=ROOT, capture_output=True, text=True)
+    b = subprocess.run(["make", "-j3", "cells"], cwd=ROOT, capture_output=True, text=True)
     assert b.returncode == 0, b.stdout + b.stderr
     matches = sorted((ROOT / "cells").glob("*.match"))
     assert matches
     rc, out = run(ROOT / "build" / "gds", *matches)
     assert rc == 0, out
     for m in matches:
-        assert f"{m.stem}: pair: ok (" in out, out
+        with open(m, "rb") as f:
+            for g in tomllib.load(f)["group"]:
+                assert f"{m.stem}: {g['name']}: ok (" in out, out
