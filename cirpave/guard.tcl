@@ -1,7 +1,3 @@
-# cirpave: closed guard rings of tap diffusion, with contacts, li and metal1 on them.
-# ptap rings (p+ tap in the p substrate) surround NMOS groups and tie to the ground port;
-# ntap rings (n+ tap) sit in an n-well that also holds the PMOS group, tied to the supply.
-
 namespace eval cirpave {}
 
 proc cirpave::ringtype {cmd type {key guard}} {
@@ -12,9 +8,8 @@ proc cirpave::ringtype {cmd type {key guard}} {
     }
 }
 
-# Draw a closed ring whose inner edge is the box x1 y1 x2 y2 (um), tw wide, in the
-# current cell. For ntap the n-well covers the ring and everything inside it.
-# Returns the ring's outer box.
+# A closed ring tw wide whose inner edge is the box, tap diffusion with contacts, li and
+# metal1; an ntap ring's n-well covers the ring and all inside it. Returns the outer box.
 proc cirpave::ring {type x1 y1 x2 y2 tw} {
     variable R
     set t [ringtype ring $type]
@@ -45,8 +40,7 @@ proc cirpave::ring {type x1 y1 x2 y2 tw} {
     return [list $X1 $Y1 $X2 $Y2]
 }
 
-# cirpave::guardring name NAME around {x1 y1 x2 y2} type ptap|ntap width W net NET
-# A cell holding one ring, its metal1 labelled as port NET.
+# a cell of one ring
 proc cirpave::guardring {args} {
     variable R
     set p [options guardring [dict create name -required- around -required- type -required- width $R(tap_w) net ""] $args]
@@ -68,4 +62,37 @@ proc cirpave::guardring {args} {
         pin $net m1 $X1 $Y1 $X2 [expr {$Y1 + $tw}] inout [expr {$net eq "vss" ? "ground" : "power"}]
     }
     return [finish $name [list $net]]
+}
+
+# body net of a device
+proc cirpave::bodynet {dev} {
+    return [expr {$dev eq "nfet_g5v0d10v5" ? "vss" : "vdd"}]
+}
+
+# guard none leaves the ring to the block that places the group (one ring around
+# several groups); its body is then the block's substrate or n-well.
+proc cirpave::guard_for {cmd dev guard} {
+    set want [expr {$dev eq "nfet_g5v0d10v5" ? "ptap" : "ntap"}]
+    if {$guard eq ""} { set guard $want }
+    if {$guard ne "none"} {
+        ringtype $cmd $guard
+        if {$guard ne $want} { error "cirpave::$cmd: guard $guard does not suit $dev (it takes $want)" }
+    }
+    return $guard
+}
+
+# ring or n-well around all drawn
+proc cirpave::enclose {dev guard} {
+    variable R
+    variable bbox
+    lassign $bbox bx1 by1 bx2 by2
+    set m 0.4
+    set bulk [bodynet $dev]
+    if {$guard ne "none"} {
+        set ob [ring $guard [expr {$bx1 - $m}] [expr {$by1 - $m}] [expr {$bx2 + $m}] [expr {$by2 + $m}] $R(tap_w)]
+        lassign $ob X1 Y1 X2 Y2
+        pin $bulk m1 $X1 $Y1 $X2 [expr {$Y1 + $R(tap_w)}] inout [expr {$bulk eq "vss" ? "ground" : "power"}]
+    } elseif {$dev eq "pfet_g5v0d10v5"} {
+        rect nwell [expr {$bx1 - $R(well_diff)}] [expr {$by1 - $R(well_diff)}] [expr {$bx2 + $R(well_diff)}] [expr {$by2 + $R(well_diff)}]
+    }
 }

@@ -1,26 +1,16 @@
-# cirpave: a row of MOS fingers on one diffusion strip, drawn from layers.
-#
-# The row runs along x; gates are vertical poly stripes of length l (in x) over a
-# diffusion strip of width w (in y). Between gates lie the source/drain stripes,
-# each with a column of diffusion contacts, a local-interconnect stripe, mcons and a
-# metal1 stripe; each metal1 stripe drops a via1 onto the metal2 rail of its net, so
-# every stripe of a net sees the same wiring. A gate net's poly reaches a poly-contact
-# rail (li under metal1) either above the row (top) or below it (bottom). Dummy
-# fingers have gate, source and drain on the net of the diffusion they share (design
-# review D3): their poly is tied by local interconnect to the neighbouring stripe.
-
 namespace eval cirpave {}
 
-# fingers: list of {gate_net kind} with kind "dev" or "dummy"; sd: n+1 stripe nets.
-# rails: dict net -> y of the m2 rail centre relative to the diffusion's lower edge.
-# sides: dict gate_net -> top|bottom. Returns a dict describing the drawn row.
+# Each stripe's metal1 drops a via1 onto the metal2 rail of its net, so every stripe of
+# a net sees the same wiring. rails gives each rail's centre above the strip's lower edge.
 proc cirpave::mosrow {dev w l x0 y0 fingers sd rails sides} {
     variable R
     set d [device mosrow $dev]
     lassign [check_wl mosrow $dev $w $l] w l
     set n [llength $fingers]
     if {[llength $sd] != $n + 1} { error "cirpave::mosrow: $n fingers need [expr {$n+1}] diffusion nets, got [llength $sd]" }
-    # D3: a dummy's gate, source and drain share the net of the diffusion it sits in.
+
+    # A dummy's gate, source and drain share the net of the diffusion it sits in; any
+    # other net would short a drain to it.
     for {set i 0} {$i < $n} {incr i} {
         lassign [lindex $fingers $i] g kind
         if {$kind eq "dummy"} {
@@ -33,20 +23,23 @@ proc cirpave::mosrow {dev w l x0 y0 fingers sd rails sides} {
     set dc [dict get $d dc]
     set pitch [expr {$l + $R(sd)}]
     set half [expr {$R(sd) / 2.0}]
-    # x of stripe j's centre and of gate i's centre
+
+    # stripe and gate centres
     set xs {}
     for {set j 0} {$j <= $n} {incr j} { lappend xs [snap [expr {$x0 + $half + $j * $pitch}]] }
     set xg {}
     for {set i 0} {$i < $n} {incr i} { lappend xg [snap [expr {$x0 + $R(sd) + $l / 2.0 + $i * $pitch}]] }
     set x1 [expr {[lindex $xs end] + $half}]
     set ytop [expr {$y0 + $w}]
-    # Diffusion strip.
+
     rect $diff $x0 $y0 $x1 $ytop
-    # Poly-contact rail centres, above and below.
+
+    # poly contact rails
     set yct [snap [expr {$ytop + $R(pc_diff) + $R(co) / 2.0}]]
     set ycb [snap [expr {$y0 - $R(pc_diff) - $R(co) / 2.0}]]
     set pch [expr {$R(co) + 2 * $R(li_co)}]
-    # Source/drain stripes.
+
+    # source and drain stripes
     set cy1 [expr {$y0 + $R(diff_co)}]
     set cy2 [expr {$ytop - $R(diff_co)}]
     set stripe_m1 {}
@@ -74,7 +67,8 @@ proc cirpave::mosrow {dev w l x0 y0 fingers sd rails sides} {
         crect via $x $yr $R(via) $R(via)
         lappend stripe_m1 [list $x $my1 $my2]
     }
-    # Gates: poly over the strip, extended to the contact rail of its side.
+
+    # gates
     set gates {}
     set pcs {}
     for {set i 0} {$i < $n} {incr i} {
@@ -98,8 +92,9 @@ proc cirpave::mosrow {dev w l x0 y0 fingers sd rails sides} {
         if {$kind ne "dummy"} { dict lappend pcs [list $g $side] $xc }
         lappend gates [list $g $kind $xc $side]
     }
-    # Dummy ties: a run of dummies at either row end is joined by an li bar, over its
-    # own contact pads, to the stripes beside it, which carry the shared net.
+
+    # A run of dummies at either row end is joined by an li bar, over its own contact
+    # pads, to the stripes beside it, which carry the shared net.
     set runs {}
     set i 0
     while {$i < $n && [lindex $fingers $i 1] eq "dummy"} { incr i }
@@ -130,7 +125,8 @@ proc cirpave::mosrow {dev w l x0 y0 fingers sd rails sides} {
         rect li $bx1 $ly1 $bx2 $ly2
         foreach x $js { rect li [expr {$x - $R(li_w)/2.0}] [expr {$y0 + $R(diff_co)}] [expr {$x + $R(li_w)/2.0}] $ly2 }
     }
-    # Gate rails: li over the poly contacts of one net on one side, metal1 over it.
+
+    # gate rails, li under metal1
     set grails {}
     dict for {key xl} $pcs {
         lassign $key g side
@@ -145,4 +141,67 @@ proc cirpave::mosrow {dev w l x0 y0 fingers sd rails sides} {
     return [dict create x0 $x0 x1 $x1 y0 $y0 y1 $ytop yct $yct ycb $ycb \
         polytop [expr {$yct + $R(co)/2.0 + $R(poly_co)}] polybot [expr {$ycb - $R(co)/2.0 - $R(poly_co)}] \
         stripes $xs gatex $xg gates $gates grails $grails stripe_m1 $stripe_m1 dev $dev w $w l $l]
+}
+
+# A pattern's rows of tokens, "/" between rows. A token is two fingers of one device
+# sharing a drain, so row ends and token boundaries are the common source.
+proc cirpave::parse_pattern {cmd pattern letters} {
+    set choices [join [lrange $letters 0 end-1] ", "]
+    if {[llength $letters] > 1} { append choices " or " }
+    append choices [lindex $letters end]
+    set rows {}
+    foreach r [split $pattern /] {
+        set toks [string trim $r]
+        if {$toks eq ""} { error "cirpave::$cmd: pattern {$pattern} has an empty row" }
+        set row {}
+        foreach t $toks {
+            foreach c [split $t ""] {
+                if {$c ni $letters} { error "cirpave::$cmd: pattern letter $c is unknown ($choices)" }
+            }
+            if {[string length $t] % 2} {
+                error "cirpave::$cmd: pattern token $t has an odd finger count (fingers go in twos)"
+            }
+            if {[string length $t] != 2 || [string index $t 0] ne [string index $t 1]} {
+                set pairs [string map [concat {*}[lmap c $letters { list $c $c$c }]] $choices]
+                error "cirpave::$cmd: pattern token $t is not two fingers of one device ($pairs)"
+            }
+            lappend row [string index $t 0]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+proc cirpave::dummy_count {cmd k net} {
+    if {![string is integer -strict $k] || $k < 0} { error "cirpave::$cmd: dummies $k is not a count (0, 1, 2 ...)" }
+    if {$net ne "s"} {
+        error "cirpave::$cmd: dummynet $net is not the shared source net s (a dummy takes the net of the diffusion it shares)"
+    }
+    return $k
+}
+
+# fingers and stripe nets of tokens
+proc cirpave::token_row {row k gates drains} {
+    set f {}
+    set sd [list s]
+    for {set i 0} {$i < $k} {incr i} { lappend f {s dummy}; lappend sd s }
+    foreach t $row {
+        set g [dict get $gates $t]
+        lappend f [list $g dev] [list $g dev]
+        lappend sd [dict get $drains $t] s
+    }
+    for {set i 0} {$i < $k} {incr i} { lappend f {s dummy}; lappend sd s }
+    return [list $f $sd]
+}
+
+# metal2 rails along a row
+proc cirpave::rowrails {geo rails labels} {
+    set x0 [expr {[dict get $geo x0] - 0.1}]
+    set x1 [expr {[dict get $geo x1] + 0.1}]
+    set h 0.30
+    dict for {net y} $rails {
+        set yr [expr {[dict get $geo y0] + $y}]
+        rect m2 $x0 [expr {$yr - $h/2}] $x1 [expr {$yr + $h/2}]
+        if {$net in $labels} { pin $net m2 $x0 [expr {$yr - $h/2}] $x1 [expr {$yr + $h/2}] }
+    }
 }

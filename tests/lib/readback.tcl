@@ -1,19 +1,15 @@
-# Read-back for the library tests: what Magic extracts from a drawn cell, and what a
-# saved cell holds. Every file is written in the current folder (build/tcltest).
-#
-# Extraction uses the style ngspice(si): its .ext scale line gives lengths in
-# centimicrons as ext(5) defines them (lscale 0.5 = 0.005 um a unit). The default
-# style ngspice() scales lengths by a further 1e6 for the kit's `.option scale`.
-
 namespace eval tlib {
-    # Extracted devices of each pair drawn by tlib::pair, by cell name.
+    # extracted devices by cell name
     variable pairs
     array set pairs {}
+    variable mirrors
+    array set mirrors {}
 }
 
-# Extract CELL with Magic and return its devices, each a dict:
-#   model, x y (um, the point Magic reports for the device: the lower-left corner of
-#   its gate), l w (um), sub (substrate net), gate (net), sd (source/drain nets).
+# Devices of CELL as Magic extracts it, in the folder the tests run in: model, x y (the
+# lower-left corner of the gate), l w, sub, gate and sd nets, lengths in um. The style
+# is ngspice(si), whose scale line gives lengths in centimicrons; the default style
+# ngspice() scales them by a further 1e6 for the kit's .option scale.
 proc tlib::extract {cell} {
     file delete -force $cell.ext
     load $cell
@@ -25,8 +21,7 @@ proc tlib::extract {cell} {
     return [devices $cell.ext]
 }
 
-# Parse the device lines of an .ext file:
-#   device CLASS MODEL xl yl xh yh [key=value ...] "sub" "gate" len attrs "term" len attrs ...
+# device CLASS MODEL xl yl xh yh [key=value ...] "sub" "gate" len attrs "term" len attrs ...
 proc tlib::devices {file} {
     set f [open $file]
     set lines [split [read $f] \n]
@@ -64,17 +59,16 @@ proc tlib::devices {file} {
     return $devs
 }
 
-# What a pair's finger is: A has a source/drain on da, B on db; D (dummy) has gate,
-# source and drain all on s; anything else is "?".
-proc tlib::kind {d} {
+# A finger's letter: the first in NAMES (letter to drain net) with that net on its
+# source or drain, D for a dummy with gate, source and drain on s, else "?".
+proc tlib::kind {d {names {A da B db}}} {
     set sd [dict get $d sd]
-    if {"da" in $sd} { return A }
-    if {"db" in $sd} { return B }
+    dict for {h net} $names { if {$net in $sd} { return $h } }
     if {[dict get $d gate] eq "s" && [llength $sd] == 2 && [lsort -unique $sd] eq "s"} { return D }
     return ?
 }
 
-# Devices grouped into rows, bottom row first, each row left to right.
+# rows bottom up, each left to right
 proc tlib::rows {devs} {
     set byy [dict create]
     foreach d $devs { dict lappend byy [format %.3f [dict get $d y]] [list [dict get $d x] $d] }
@@ -87,8 +81,7 @@ proc tlib::rows {devs} {
     return $out
 }
 
-# The finger order a pattern asks for, one string a row (first pattern row first):
-# k dummies, each token's letter twice, k dummies.
+# finger order a pattern asks for
 proc tlib::expected {pattern k} {
     set out {}
     foreach r [split $pattern /] {
@@ -99,8 +92,7 @@ proc tlib::expected {pattern k} {
     return $out
 }
 
-# Draw a pair once (cell NAME with the diffpair parameters ARGS) and return its
-# extracted devices; later calls with the same name reuse them.
+# A pair or mirror is drawn and extracted once a cell name; later calls reuse it.
 proc tlib::pair {name args} {
     variable pairs
     if {![info exists pairs($name)]} {
@@ -109,21 +101,108 @@ proc tlib::pair {name args} {
     }
     return $pairs($name)
 }
+proc tlib::mirror {name args} {
+    variable mirrors
+    if {![info exists mirrors($name)]} {
+        set r [cirpave::mirror name $name {*}$args]
+        set mirrors($name) [list $r [extract $name]]
+    }
+    return $mirrors($name)
+}
 
-# Centre of the gates of half H (A or B): the device point plus half its l and w.
-proc tlib::centroid {devs h} {
+# finger letters of each row
+proc tlib::order {devs {names {A da B db}}} {
+    lmap row [rows $devs] { lmap d $row { kind $d $names } }
+}
+
+# all-s fingers at each row end
+proc tlib::ends {devs} {
+    set out {}
+    foreach row [rows $devs] {
+        set ends {}
+        foreach r [list $row [lreverse $row]] {
+            set n 0
+            foreach d $r {
+                if {[lsort -unique [concat [dict get $d gate] [dict get $d sd]]] ne "s"} { break }
+                incr n
+            }
+            lappend ends $n
+        }
+        lappend out $ends
+    }
+    return $out
+}
+
+# gate centroid of device H
+proc tlib::centroid {devs h {names {A da B db}}} {
     set sx 0.0; set sy 0.0; set n 0
     foreach d $devs {
-        if {[kind $d] ne $h} { continue }
+        if {[kind $d $names] ne $h} { continue }
         set sx [expr {$sx + [dict get $d x] + [dict get $d l] / 2.0}]
         set sy [expr {$sy + [dict get $d y] + [dict get $d w] / 2.0}]
         incr n
     }
-    if {!$n} { error "no fingers of half $h" }
+    if {!$n} { error "no fingers of device $h" }
     return [list [expr {$sx / $n}] [expr {$sy / $n}]]
 }
 
-# "empty" if CELL holds no paint, label or subcell; otherwise what it holds.
+# "ok" within one grid step, else the offset
+proc tlib::offset {devs a b {names {A da B db}}} {
+    lassign [centroid $devs $a $names] ax ay
+    lassign [centroid $devs $b $names] bx by
+    set dx [expr {$ax - $bx}]
+    set dy [expr {$ay - $by}]
+    if {abs($dx) < 0.005 - 1e-9 && abs($dy) < 0.005 - 1e-9} { return ok }
+    return [format "%s-%s dx %.4f dy %.4f um" $a $b $dx $dy]
+}
+
+# Fingers whose nets, model, w, l or body differ from the intent: each letter of NAMES
+# on its drain net, gate GATES(letter) and source s; anything else a dummy on s.
+proc tlib::wiring {devs dev w l names gates} {
+    set model sky130_fd_pr__$dev
+    set bulk [expr {[string match nfet* $dev] ? "vss" : "vdd"}]
+    set bad {}
+    foreach d $devs {
+        set k [kind $d $names]
+        set want [dict create model $model w $w l $l sub $bulk]
+        if {[dict exists $names $k]} {
+            dict set want gate [dict get $gates $k]
+            dict set want sd [lsort [list [dict get $names $k] s]]
+        } else {
+            dict set want gate s
+            dict set want sd {s s}
+        }
+        set got [dict create model [dict get $d model] w [format %g [dict get $d w]] \
+            l [format %g [dict get $d l]] sub [dict get $d sub] gate [dict get $d gate] \
+            sd [lsort [dict get $d sd]]]
+        dict for {key v} $want {
+            if {[dict get $got $key] ne $v} {
+                lappend bad [format "%s finger at x %.3f y %.3f: %s %s, not %s" $k [dict get $d x] [dict get $d y] $key [dict get $got $key] $v]
+            }
+        }
+    }
+    return $bad
+}
+
+# finger count of each letter
+proc tlib::counts {devs {names {A da B db}}} {
+    set n [dict create]
+    foreach h [concat [dict keys $names] D ?] { dict set n $h 0 }
+    foreach d $devs { dict incr n [kind $d $names] }
+    return $n
+}
+
+# Call cirpave::CMD on an empty cell CELL with the parameters GOOD changed by CHANGE
+# (a value "-" drops the parameter). Returns "message | empty-or-what-was-drawn".
+proc tlib::refused {cmd cell good change} {
+    load $cell
+    set p [dict merge $good $change]
+    dict for {k v} $change { if {$v eq "-"} { dict unset p $k } }
+    if {![catch {cirpave::$cmd name $cell {*}$p} msg]} { set msg "not refused" }
+    return "$msg | [empty $cell]"
+}
+
+# "empty", or what CELL holds
 proc tlib::empty {cell} {
     load $cell
     select top cell
@@ -136,9 +215,8 @@ proc tlib::empty {cell} {
     return "holds bbox {$bb}: $w"
 }
 
-# Save CELL as CELL.mag here and read it back: a dict with "rects" (layer -> list of
-# {x1 y1 x2 y2} in internal units) and "labels" (list of {text layer x1 y1 x2 y2
-# port-index port-use}), and "unit" (um an internal unit, from the magscale line).
+# The saved cell: rects (layer to {x1 y1 x2 y2} in internal units), labels ({text
+# layer x1 y1 x2 y2 port-index port-use} each) and unit (um an internal unit).
 proc tlib::mag {cell} {
     load $cell
     file delete -force $cell.mag
@@ -174,9 +252,8 @@ proc tlib::mag {cell} {
     return [dict create rects $rects labels $labels unit $unit]
 }
 
-# Area under the union of a list of rectangles {x1 y1 x2 y2} (they may overlap: a contact in
-# a .mag file also lies under the paint of the planes it joins). Sweeps the slabs
-# between successive y edges and merges the x intervals in each.
+# Area of a union of rectangles. They overlap: a contact in a .mag file also lies
+# under the paint of the planes it joins.
 proc tlib::area {rects} {
     set ys {}
     foreach r $rects { lappend ys [lindex $r 1] [lindex $r 3] }
@@ -205,9 +282,14 @@ proc tlib::area {rects} {
     return $area
 }
 
-# "closed" if the layers LAYERS of a saved cell (dict from tlib::mag) together fill
-# the ring between the inner box IN and the outer box OUT (internal units) exactly:
-# nothing in the hole or outside, and the area they cover equals the ring's.
+# tap, n-well and sorted labels of a saved cell
+proc tlib::layers {cell} {
+    set m [mag $cell]
+    list [expr {[dict exists $m rects mvpsubdiff] || [dict exists $m rects mvnsubdiff]}] \
+         [dict exists $m rects nwell] [lsort [lmap lab [dict get $m labels] { lindex $lab 0 }]]
+}
+
+# "closed" when LAYERS fill the ring between the boxes IN and OUT exactly
 proc tlib::ringfill {m layers in out} {
     lassign $in a b c d
     lassign $out A B C D

@@ -1,21 +1,7 @@
-# Bad parameters are refused with an error that names the parameter and its value,
-# and nothing is drawn: each case first opens its own empty cell t_rf_* (the edit
-# cell during the call, and the name the call asks for) and checks it is still empty
-# after the refusal (no paint, no label, no subcell). Run: diffpair and require_kit.
-
-# A good pair the cases alter one parameter of.
 set good {device nfet_g5v0d10v5 w 2 l 0.5 pattern {AA BB BB AA} dummies 1}
 
-# Call diffpair with the good parameters changed by CHANGE (a dict; a value "-" drops
-# the parameter); return "message | empty-or-what-was-drawn".
-proc refused {cell change} {
-    load $cell
-    set p [dict merge $::good $change]
-    dict for {k v} $change { if {$v eq "-"} { dict unset p $k } }
-    if {![catch {cirpave::diffpair name $cell {*}$p} msg]} { set msg "not refused" }
-    return "$msg | [tlib::empty $cell]"
-}
-
+# Each case opens its own empty cell first, the one the call asks for, and finds it
+# still empty after the refusal.
 # id change expected-message (glob)
 foreach {id change want} {
     l-short    {l 0.3}                       {*l 0.3 is below 0.5 um*}
@@ -36,7 +22,7 @@ foreach {id change want} {
     missing    {pattern -}                   {*parameter pattern is required*}
 } {
     test refuse-$id "diffpair refuses [list $change], draws nothing" \
-        -body [list refused t_rf_$id $change] -match glob -result "$want | empty"
+        -body [list tlib::refused diffpair t_rf_$id $good $change] -match glob -result "$want | empty"
 }
 
 test refuse-kit-nokit "require_kit refuses the kit nokit" -body {
