@@ -45,9 +45,10 @@ proc cirpave::mirror {args} {
     set good [expr {[string is list $ratio] && [llength $ratio] >= 2}]
     if {$good} { foreach v $ratio { if {![regexp {^[1-9][0-9]*$} $v]} { set good 0 } } }
     if {!$good} { error "cirpave::mirror: ratio {$ratio} is not a list of two or more positive integers" }
-    set outputs [lrange {A B C D E F G H I J K L M N O P Q} 0 [llength $ratio]-2]
+    # D names a dummy in a read-back, so no output takes it
+    set outputs [lrange {A B C E F G H I J K L M N O P Q} 0 [llength $ratio]-2]
     if {[llength $outputs] < [llength $ratio] - 1} {
-        error "cirpave::mirror: ratio {$ratio} has [expr {[llength $ratio] - 1}] outputs, more than the letters A to Q"
+        error "cirpave::mirror: ratio {$ratio} has [expr {[llength $ratio] - 1}] outputs, more than the 16 letters A to Q but D"
     }
     set letters [list R {*}$outputs]
     set unit [dict get $p unit]

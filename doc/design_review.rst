@@ -4,7 +4,7 @@ Design review
 
 The table holds one row for each finding of the plan's design review (D1 to D12),
 for each case of the second review of the plan (R1 to R4), and for each fault found
-in the plan itself during the work (P1 onwards). Each row gives the fix taken, the
+during the work in the plan or in the figures it takes from the kit (P1 onwards). Each row gives the fix taken, the
 test or run that shows it handled, and the step of the plan (section 8 of the
 architecture) that brings it. A row is open while no test shows it, and each open
 part stands in signoff/pending.
@@ -27,14 +27,14 @@ part stands in signoff/pending.
      - open
    * - D2
      - Unit resistor painted as xhrpoly extracts as res_high_po
-     - Paint uhrpoly
-     - tcltest of one unit's extracted model name (res.tcl is not written yet)
-     - 1 (next issue)
-     - open
+     - res.tcl paints uhrpoly
+     - tests/lib/res.test: res-model-* extract one unit of each of the five widths, and Magic names each sky130_fd_pr__res_xhigh_po_W with the drawn l; res-model-control paints the body xhrpoly and reads res_high_po_5p73; res-value puts two units within 2% of a hand calculation at 2000 ohm/sq, while the xhrpoly body misses it. ``signoff run signoff/frontend.toml``: lvs passes on the three resistor cells against schematics of res_xhigh_po
+     - 1
+     - shown
    * - D3
      - Row-end dummies tied to a rail short a drain
      - Fingers in twos, so row ends are the common source; a dummy's gate, source and drain sit on the source net; any other dummy net is refused
-     - ``signoff run signoff/frontend.toml``: lvs passes on the seven pair cells; tests/lib/refuse.test (``dummynet vss`` refused); tests/lib/pair.test (each dummy's gate, source and drain read back from Magic's extraction on s); rules/match.py (dummy counts at both row ends)
+     - ``signoff run signoff/frontend.toml``: lvs passes on the seven pair cells and the four mirror cells; tests/lib/refuse.test and tests/lib/mirror.test (``dummynet vss`` refused); tests/lib/pair.test and tests/lib/mirror.test (each dummy's gate, source and drain read back from Magic's extraction on s); rules/match.py (dummy counts at both row ends)
      - 1
      - shown
    * - D4
@@ -117,11 +117,7 @@ part stands in signoff/pending.
      - open
    * - P1
      - The plan asks that the halves' centroids "agree within one grid step", while the rule's test case "centroids one grid step apart" is meant to fail
-     - The rule passes only
-     - dx
-     - and
-     - dy
-     - strictly under one grid step (5 nm); one step apart is a miss
+     - The rule passes only centroids less than one grid step (5 nm) apart in x and in y; one step apart is a miss
      - tests/rule (the one-step case fails, the equal case passes)
      - 1
      - shown
@@ -131,3 +127,9 @@ part stands in signoff/pending.
      - LVS of a split-source pair cell (not built yet)
      - 1 (folder)
      - open
+   * - P3
+     - The kit's device generator takes 0.5 um as the least length of res_xhigh_po. Magic extracts l as the drawn body plus 0.08 um into each head, so a unit of l 0.5 has a body of 0.34 um, under the 0.35 um of P+ poly.1a
+     - res.tcl takes l as the length Magic extracts and the model uses, draws the body 0.16 um shorter, and refuses l under 0.51 um
+     - tests/lib/res.test: res-lmin-drc finds no error in Magic's full rules at l 0.51, res-refuse-l-short refuses l 0.5
+     - 1
+     - shown

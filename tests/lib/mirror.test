@@ -125,12 +125,12 @@ foreach {cell dev well} {t_mnone_n nfet_g5v0d10v5 0 t_mnone_p pfet_g5v0d10v5 1} 
     } -result [list [list 0 $well {da g s}] {g da s} none]
 }
 
-# The least w holds the rails, and Q is the last output's letter; one step past each
-# is refused below.
-set many [lrepeat 18 1]
-set ports17 [concat g [lmap c {a b c d e f g h i j k l m n o p q} { set c d$c }] s vss]
+# The least w holds the rails, and Q is the last output's letter (D names no output);
+# one step past each is refused below.
+set many [lrepeat 17 1]
+set ports16 [concat g [lmap c {a b c e f g h i j k l m n o p q} { set c d$c }] s vss]
 foreach {id ratio w ports} [list rails3 {1 2} 1.32 {g da s vss} rails4 {1 1 2} 1.76 {g da db s vss} \
-        outputs17 $many 8.36 $ports17] {
+        outputs16 $many 7.92 $ports16] {
     test mirror-limit-$id "ratio {$ratio} at w $w, the least, is drawn" -body {
         dict get [cirpave::mirror name t_mlim_$id w $w l 0.5 ratio $ratio] ports
     } -result $ports
@@ -153,7 +153,7 @@ foreach {id change want} {
     ratio-neg   {ratio {-1 2}}               {*ratio {-1 2} is not a list of two or more positive integers*}
     ratio-empty {ratio {}}                   {*ratio {} is not a list of two or more positive integers*}
     ratio-list  {ratio "1 \{2"}              {*ratio {1 \{2} is not a list of two or more positive integers*}
-    outputs18   {ratio {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1} w 9}   {*has 18 outputs, more than the letters A to Q*}
+    outputs17   {ratio {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1} w 9}   {*has 17 outputs, more than the 16 letters A to Q but D*}
     letter      {pattern {AA RR CC AA}}      {*pattern letter C is unknown (R or A)*}
     letter-b    {pattern {AA RR BB AA}}      {*pattern letter B is unknown (R or A)*}
     rows        {pattern {AA RR / RR AA}}    {*pattern {AA RR / RR AA} has more than one row*}

@@ -517,3 +517,22 @@ def test_real_cells_pass():
         with open(m, "rb") as f:
             for g in tomllib.load(f)["group"]:
                 assert f"{m.stem}: {g['name']}: ok (" in out, out
+
+
+def test_real_resistor_sizes_match_the_schematics():
+    # The rule's W and L of each resistor cell against the cell's hand-written schematic:
+    # the model name gives W (sky130_fd_pr__res_xhigh_po_5p73 is 5.73 um), l= gives L.
+    b = subprocess.run(["make", "-j3", "cells"], cwd=ROOT, capture_output=True, text=True)
+    assert b.returncode == 0, b.stdout + b.stderr
+    cells = sorted(p.stem for p in (ROOT / "cells").glob("res*.match"))
+    assert cells
+    for cell in cells:
+        spice = (ROOT / "cells" / f"{cell}.spice").read_text()
+        sizes = {(float(w.replace("p", ".")), float(l)) for w, l in
+                 re.findall(r"sky130_fd_pr__res_xhigh_po_(\d+p\d+)\s+l=([\d.]+)", spice)}
+        assert len(sizes) == 1, (cell, sizes)
+        (w, l), = sizes
+        rc, out = run(ROOT / "build" / "gds", ROOT / "cells" / f"{cell}.match")
+        got = re.search(r"ok \(.*W ([\d.]+) L ([\d.]+) um\)", out)
+        assert rc == 0 and got, out
+        assert (float(got[1]), float(got[2])) == pytest.approx((w, l), abs=1e-6), (cell, out)

@@ -9,24 +9,21 @@ guard ring and labelled ports. It is proved on the calibrated folding front end 
 8-bit folding-and-interpolating ADC at 3.3 V (fold-by-3 amplifier, per-pair 8-bit
 inverse R-2R offset trim, foreground calibration, bandgap and reference ladder).
 
-This release holds the library core (finger rows, guard rings, differential pairs), five
-pair cells signed off in DRC, LVS and extraction, and the project's matching rule. The
-blocks of the front end are not built yet: `signoff/pending` lists every open row and
-every unbuilt part.
+This release holds the library's finger rows, guard rings, differential pairs,
+interdigitated current mirrors and res_xhigh_po units and rows, with fourteen primitive
+cells signed off in DRC, LVS and extraction, and the project's matching rule. The blocks
+of the front end are not built yet: `signoff/pending` lists every open row and every
+unbuilt part.
 
 ## Use
 
     package require cirpave
     cirpave::diffpair name dp1 device nfet_g5v0d10v5 w 4 l 1 pattern {AA BB BB AA} dummies 1 guard ptap
-    cirpave::diffpair name dp2 device pfet_g5v0d10v5 w 2 l 1 pattern {AA BB / BB AA} dummies 2 guard ntap
-    cirpave::guardring name gr around {0 0 10 5} type ptap width 0.41
+    cirpave::mirror   name cm1 device nfet_g5v0d10v5 w 4 l 2 ratio {1 1 2} pattern interdigit dummies 1 guard ptap
+    cirpave::resrow   name row1 w 5.73 l 8 n 4 dummies 1 guard ptap
 
-`pattern` names the fingers of the halves A and B in twos, so both row ends and every
-boundary between tokens are the common source; `/` starts a new row (two rows with
-mirrored patterns make a two-dimensional common centroid). A dummy's gate, source and
-drain sit on the net of the diffusion it shares (the source); any other dummy net is
-refused. Every command refuses a bad parameter with an error naming it and draws
-nothing. See `cirpave/*.tcl` for the parameters of each command.
+doc/library.md gives every command's parameters and ports. Every command refuses a bad
+parameter with an error naming it and draws nothing.
 
 ## Commands
 
@@ -54,15 +51,18 @@ Built files go to build/ only; GDS, extraction output and waveforms are never co
 ## Layout of the repository
 
     cirpave/        the library: cirpave.tcl (units, grid, minimums), mos.tcl (finger rows),
-                    guard.tcl (rings), pair.tcl (differential pairs), draw.tcl (batch driver)
+                    guard.tcl (rings), pair.tcl (differential pairs), mirror.tcl (current
+                    mirrors), res.tcl (resistor units and rows), draw.tcl (batch driver)
     cells/          primitive cells: NAME.tcl (layout script), NAME.spice (hand-written
                     schematic), NAME.match (matching intent read by the rule)
-    rules/match.py  the matching rule (KLayout Python): dummies, rings, centroids
+    rules/match.py  the matching rule (KLayout Python): dummies, rings, patterns and
+                    centroids of pairs and mirrors, equal units and end dummies of resistor rows
     signoff/        frontend.toml (cells, own rows, faults), frontend.limits.toml (the locked
                     specification, copied byte for byte), pending (open items)
     tests/          lib/ (tcltest), rule/ (pytest), cases/ (inputs the tests draw),
                     faults/ (deliberate test bugs as patches)
-    docs/           review.md (design review findings and the tests that show them)
+    doc/            library.md (commands), design_review.rst (design review findings and the
+                    tests that show them), build-time.md
 
 The locked files are copied with `rsync -rl --exclude pending ../shared/lock/ .` whenever
 the lock changes; `signoff run` compares the copy with the lock.

@@ -1,0 +1,147 @@
+# cirpave commands
+
+Each command draws one Magic cell from layers in the sky130A technology and returns a
+dict of the cell's name, width, height and ports, with the SPICE subcircuit of its
+devices under `spice`. Lengths are in micrometres and are snapped to the 5 nm grid.
+A bad parameter is refused with an error that names it, and nothing is drawn.
+
+    package require cirpave
+    cirpave::diffpair  name dp1 device nfet_g5v0d10v5 w 4 l 1 pattern {AA BB BB AA} dummies 1 guard ptap
+    cirpave::mirror    name cm1 device nfet_g5v0d10v5 w 4 l 2 ratio {1 1 2} pattern interdigit dummies 1 guard ptap
+    cirpave::resistor  name r1 w 5.73 l 8 guard ptap
+    cirpave::resrow    name row1 w 5.73 l 8 n 4 dummies 1 guard ptap
+    cirpave::guardring name gr1 around {0 0 10 5} type ptap width 0.41
+
+## Finger rows
+
+diffpair and mirror draw their devices as rows of fingers on one diffusion strip.
+A token of the pattern is two fingers of one device that share a drain, so both row
+ends and every boundary between tokens are the common source s. The dummies at each
+row end have gate, source and drain on s. They carry no current, and LVS drops them
+as shorted devices. Each source and drain stripe reaches the metal2 rail of its net
+through its own via, so every stripe of a net sees the same wiring.
+
+| device | model | least w | least l | ring | body port |
+|---|---|---|---|---|---|
+| nfet_g5v0d10v5 | sky130_fd_pr__nfet_g5v0d10v5 | 0.42 um | 0.5 um | ptap | vss |
+| pfet_g5v0d10v5 | sky130_fd_pr__pfet_g5v0d10v5 | 0.42 um | 0.5 um | ntap, in an n-well | vdd |
+
+With `guard none` the cell has no ring and no body port, and a block that places
+several groups rings them together. A PMOS group then still gets its n-well.
+
+## cirpave::diffpair
+
+| parameter | default | meaning |
+|---|---|---|
+| name | required | cell name |
+| device | nfet_g5v0d10v5 | nfet_g5v0d10v5 or pfet_g5v0d10v5 |
+| w, l | required | finger width and gate length |
+| pattern | required | tokens AA and BB, rows bottom up, `/` between rows |
+| dummies | 1 | dummy fingers at each row end |
+| guard | ptap for NMOS, ntap for PMOS | or none |
+
+The halves must have equal token counts. Two rows with mirrored patterns, such as
+`{AA BB / BB AA}`, put the halves in common centroid in both directions. The
+wiring of the halves is mirror-symmetric: A's gate rail lies above each row and B's
+below, and A's drain rail lies as far above the source rail as B's lies below it.
+
+| port | net |
+|---|---|
+| da, db | drains of A and B |
+| ga, gb | gates of A and B |
+| s | common source |
+| vss or vdd | body, on the ring |
+
+## cirpave::mirror
+
+| parameter | default | meaning |
+|---|---|---|
+| name | required | cell name |
+| device | nfet_g5v0d10v5 | nfet_g5v0d10v5 or pfet_g5v0d10v5 |
+| w, l | required | finger width and gate length |
+| ratio | required | two or more positive integers, the reference first |
+| pattern | interdigit | interdigit, or one row of tokens such as `{AA RR AA}` |
+| unit | auto | tokens a ratio unit |
+| dummies | 1 | dummy fingers at each end of the row |
+| guard | ptap for NMOS, ntap for PMOS | or none |
+| diode | 1 | 1 joins the reference's drain to the gate, 0 gives it the port dr |
+
+The reference is R and the outputs are A, B, C and on in ratio order, skipping D.
+All gates share one rail above the row. The metal2 rails hold one net each, the
+reference drain, the output drains and s, so w must be 0.44 um a rail at least.
+
+`pattern interdigit` gives device i the tokens ratio_i times unit. The row is a left
+half, a centre token and the left half mirrored, so that every output's gate
+centroid equals the reference's. The left half spreads each device's tokens evenly,
+and only a device with an odd token count can take the centre. `unit auto` takes one
+token a ratio unit, or two where more than one device would have an odd count. A
+ratio of {1 1 2} thus gives `BB RR AA BB BB AA RR BB`. An explicit pattern is drawn
+as given once its token counts are in the ratio.
+
+| port | net |
+|---|---|
+| dr | reference drain (diode 0 only) |
+| g | common gate, and the reference drain with diode 1 |
+| da, db, ... | drains of the outputs |
+| s | common source |
+| vss or vdd | body, on the ring |
+
+## Resistors
+
+cirpave::resistor and cirpave::resrow draw units of sky130_fd_pr__res_xhigh_po. A unit
+is a body of uhrpoly between two heads of 2.16 um, each head a poly resistor contact
+(xpc) under local interconnect, mcons and a metal1 pad. Magic extracts xhrpoly as
+sky130_fd_pr__res_high_po, so the body is never painted in that layer.
+
+The length l is the one Magic extracts and the kit's model takes. It runs 0.08 um
+into each head, so the body is drawn 0.16 um shorter than l. A body must be 0.35 um
+long at least, which makes the least l 0.51 um. The width is one of the kit's five,
+and each has its own model name.
+
+| w (um) | model |
+|---|---|
+| 0.35 | sky130_fd_pr__res_xhigh_po_0p35 |
+| 0.69 | sky130_fd_pr__res_xhigh_po_0p69 |
+| 1.41 | sky130_fd_pr__res_xhigh_po_1p41 |
+| 2.85 | sky130_fd_pr__res_xhigh_po_2p85 |
+| 5.73 | sky130_fd_pr__res_xhigh_po_5p73 |
+
+In the kit's model at tt and 25 C a unit is 2000 ohm/sq over an effective length
+l - 0.0592 um and width w - 0.056 um, with a head of 188.2 ohm um / (weff + 1.41 um)
+at each end. Below w 0.69 um the effective width loses a further 0.0672 um for each
+um under 0.69. The unit of w 0.35 l 4 below is therefore 28% above 2000 l / w, and
+the unit of w 5.73 l 8 is 2% above it.
+
+| unit | hand calculation | ngspice on Magic's extraction |
+|---|---|---|
+| w 5.73 l 8 | 2852 ohm | 2852.1 ohm |
+| w 0.35 l 4 | 29291 ohm | 29290.6 ohm |
+
+The simulated values come from the test res-value of tests/lib/res.test (`make
+test-lib`), which holds every unit within 2% of its hand calculation.
+
+Units of a row stand side by side 0.48 um apart, heads at one height. The dummy
+units at each end have both heads on vss. A metal1 strap beside each end of the row
+joins the dummies' heads and meets the ptap ring, or with `guard none` a metal1 bar
+under the row joins the two straps. The ring keeps 0.48 um from the units.
+
+| parameter | resistor | resrow | meaning |
+|---|---|---|---|
+| name | required | required | cell name |
+| w, l | required | required | unit width and length |
+| n | | required | active units |
+| dummies | | 1 | dummy units at each end |
+| guard | ptap | ptap | ptap or none |
+
+| port | resistor | resrow |
+|---|---|---|
+| top head | a | a1, a2, ... |
+| bottom head | b | b1, b2, ... |
+| vss | the ring | the ring, or the dummies' bar with guard none |
+
+## cirpave::guardring
+
+A cell of one closed ring of tap diffusion with contacts, local interconnect and
+metal1, whose inner edge is the box `around`. `type` is ptap or ntap, `width` is
+0.41 um at least, and `net` names the port on the ring (vss for ptap and vdd for
+ntap by default). An ntap ring's n-well covers the ring and everything inside it.
