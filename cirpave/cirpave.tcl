@@ -1,8 +1,3 @@
-# cirpave: matched primitives on SKY130 thick-oxide devices, drawn from layers in Magic 8.3.
-# Core: units, grid, device minimums, parameter parsing, drawing helpers.
-# Units in the API are micrometres; every coordinate is snapped to the 5 nm grid,
-# which is 1 internal unit of the sky130A technology at Magic's default scale (200 units/um).
-
 package provide cirpave 0.1
 
 namespace eval cirpave {
@@ -44,7 +39,8 @@ proc cirpave::require_kit {{name ""}} {
     return $name
 }
 
-# Snap a length in um to the 5 nm grid and return it in internal units (1 unit = 5 nm).
+# A length in um snapped to the 5 nm grid, in internal units: the 5 nm grid is one
+# internal unit of sky130A at Magic's default scale of 200 units a um.
 proc cirpave::u {v} { return [expr {round(double($v) / 0.005)}] }
 # Units times 5 over 1000 rather than times 0.005: the quotient is the double nearest
 # the decimal, so a snapped 0.35 prints as 0.35 in messages and returned sizes.

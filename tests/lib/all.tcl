@@ -1,10 +1,3 @@
-# cirpave library tests, run by Magic in batch from the work folder build/tcltest:
-#   cd build/tcltest && magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../tests/lib/all.tcl
-# (make test-lib). The tests draw cells named t_* in this session and extract them here.
-# The last line is tcltest's summary "all.tcl: Total N Passed N Skipped N Failed N";
-# an error while loading the library or sourcing a test file counts as a failed test.
-# TESTFLAGS in the environment go to tcltest::configure (e.g. -match pair-* -verbose bpe).
-
 set ::tlib_here [file dirname [file normalize [info script]]]
 lappend auto_path [file normalize [file join $::tlib_here .. .. cirpave]]
 
@@ -20,6 +13,7 @@ if {[catch {
     # .ext and .mag files stay in the work folder for a look after a failure; tcltest's
     # own scratch folder is tmp/, so it does not list them as left behind.
     tcltest::configure -testdir $::tlib_here -tmpdir [file join [pwd] tmp]
+    # TESTFLAGS, such as "-file res.test -verbose bpe", pick and show tests
     if {[info exists ::env(TESTFLAGS)]} { tcltest::configure {*}$::env(TESTFLAGS) }
 
     # A script that failed outside any test shows as one failed test named after it.
