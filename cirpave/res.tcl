@@ -77,10 +77,9 @@ proc cirpave::resrow_draw {w l n k guard} {
     set pitch [expr {$w + $RES(space)}]
     set total [expr {$n + 2 * $k}]
     set pads {}
-    set dummies {}
     for {set i 0} {$i < $total} {incr i} {
         set u [resunit $w $l [expr {$i * $pitch}]]
-        if {$i < $k || $i >= $n + $k} { lappend dummies $u } else { lappend pads $u }
+        if {$i >= $k && $i < $n + $k} { lappend pads $u }
     }
     set xr [expr {($total - 1) * $pitch + $w}]
     set ytop [expr {2 * $RES(head) + $l - 2 * $RES(head_in)}]
@@ -114,7 +113,7 @@ proc cirpave::resrow_draw {w l n k guard} {
     return [dict create pads $pads tie $tie]
 }
 
-# cirpave::resistor name NAME w W l L guard ptap|none: one unit, ports a b vss
+# a cell of one unit
 proc cirpave::resistor {args} {
     set p [options resistor [dict create name -required- w -required- l -required- guard ptap] $args]
     lassign [check_res resistor [dict get $p w] [dict get $p l]] w l
@@ -136,8 +135,7 @@ proc cirpave::resistor {args} {
     return $r
 }
 
-# cirpave::resrow name NAME w W l L n N dummies K guard ptap|none: N equal units
-# side by side with K dummy units at each end; ports a1 b1 ... aN bN vss
+# a cell of a row of units
 proc cirpave::resrow {args} {
     set p [options resrow [dict create name -required- w -required- l -required- n -required- \
         dummies 1 guard ptap] $args]

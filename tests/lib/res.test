@@ -51,9 +51,15 @@ proc simulate_ohm {cells} {
     puts $f "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
     close $f
     catch {exec ngspice -b res_value.sp 2>@1} log
+    return [ohm_values $log $cells]
+}
+
+# r_CELL of each cell from an ngspice log; a missing or unreadable value is an error
+proc ohm_values {log cells} {
     set out {}
     foreach cell $cells {
-        if {![regexp -line "^r_$cell = (\\S+)$" $log -> r] || ![string is double -strict $r]} {
+        # Tcl reads nan and inf as doubles, so the value is matched as a plain number
+        if {![regexp -line "^r_$cell = (\\d+(?:\\.\\d*)?(?:\[eE\]\[-+\]?\\d+)?)$" $log -> r] || $r <= 0} {
             error "ngspice printed no r_$cell: [string range $log end-400 end]"
         }
         dict set out $cell $r
@@ -76,6 +82,16 @@ test res-value "two units within 2% of the hand calculation; a body of xhrpoly i
     list [against_hand [dict get $r t_rv_wide] 5.73 8] [against_hand [dict get $r t_rv_narrow] 0.35 4] \
         [string match ok [against_hand [dict get $r t_rv_xhr] 5.73 8]]
 } -result {ok ok 0}
+
+test res-value-limit "2% either side of the hand calculation, just inside and just past" -body {
+    set hand [hand_ohm 5.73 8]
+    lmap f {0.979 0.981 1.019 1.021} { string match ok [against_hand [expr {$hand * $f}] 5.73 8] }
+} -result {0 1 1 0}
+
+test res-value-log "a log without a value, or with nan, is an error" -body {
+    list [catch {ohm_values "r_a = 2852.1\n" {a b}} msg] [string match "*no r_b*" $msg] \
+         [catch {ohm_values "r_a = nan\n" {a}}] [catch {ohm_values "r_a = 0\n" {a}}] [ohm_values "r_a = 2852.1\nr_b = 29290.6\n" {a b}]
+} -result {1 1 1 1 {a 2852.1 b 29290.6}}
 
 test res-value-hand "the hand calculation itself, w 5.73 l 8 and w 0.35 l 4" -body {
     list [format %.0f [hand_ohm 5.73 8]] [format %.0f [hand_ohm 0.35 4]]
@@ -127,19 +143,14 @@ XR2 a2 b2 vss sky130_fd_pr__res_xhigh_po_1p41 l=3.0
 "]
 
 # guard none: no tap; a row's dummies still tie to a vss port, a lone unit has none
-
-proc tap_and_labels {cell} {
-    set m [tlib::mag $cell]
-    list [dict exists $m rects mvpsubdiff] [lsort [lmap lab [dict get $m labels] { lindex $lab 0 }]]
-}
 test res-guard-none-unit "unit with guard none: no tap, ports a b" -body {
     set r [cirpave::resistor name t_rn_unit w 0.69 l 2 guard none]
-    list [tap_and_labels t_rn_unit] [dict get $r ports]
-} -result {{0 {a b}} {a b}}
+    list [tlib::layers t_rn_unit] [dict get $r ports]
+} -result {{0 0 {a b}} {a b}}
 test res-guard-none-row "row with guard none: no tap, dummies on one vss port" -body {
     set r [cirpave::resrow name t_rn_row w 0.69 l 2 n 2 dummies 2 guard none]
-    list [tap_and_labels t_rn_row] [dict get $r ports] [row_units [tlib::extract t_rn_row]]
-} -result [list {0 {a1 a2 b1 b2 vss}} {a1 b1 a2 b2 vss} [row_expected 0.69 2 2 2]]
+    list [tlib::layers t_rn_row] [dict get $r ports] [row_units [tlib::extract t_rn_row]]
+} -result [list {0 0 {a1 a2 b1 b2 vss}} {a1 b1 a2 b2 vss} [row_expected 0.69 2 2 2]]
 test res-guard-none-nodummy "row with guard none and no dummies has no vss port" -body {
     dict get [cirpave::resrow name t_rn_bare w 0.69 l 2 n 2 dummies 0 guard none] ports
 } -result {a1 b1 a2 b2}
@@ -158,15 +169,7 @@ test res-lmin-drc "unit of l 0.51 has no error in Magic's full rules" -body {
 
 # refusals: nothing drawn in the cell named
 
-proc res_refused {command cell good change} {
-    load $cell
-    set p [dict merge $good $change]
-    dict for {k v} $change { if {$v eq "-"} { dict unset p $k } }
-    if {![catch {cirpave::$command name $cell {*}$p} msg]} { set msg "not refused" }
-    return "$msg | [tlib::empty $cell]"
-}
-
-set good {resistor {w 1.41 l 3} resrow {w 1.41 l 3 n 2 dummies 1}}
+set res_good {resistor {w 1.41 l 3} resrow {w 1.41 l 3 n 2 dummies 1}}
 foreach {id command change want} {
     w-width    resistor {w 0.5}      {*w 0.5 is not a width of res_xhigh_po*}
     w-near     resistor {w 0.34}     {*w 0.34 is not a width of res_xhigh_po*}
@@ -185,6 +188,6 @@ foreach {id command change want} {
     row-miss   resrow   {n -}        {*parameter n is required*}
 } {
     test res-refuse-$id "$command refuses [list $change], draws nothing" \
-        -body [list res_refused $command t_rf_res_$id [dict get $good $command] $change] \
+        -body [list tlib::refused $command t_rf_res_$id [dict get $res_good $command] $change] \
         -match glob -result "$want | empty"
 }

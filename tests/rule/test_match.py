@@ -76,16 +76,25 @@ def test_ring_none_asks_for_no_ring(tmp_path):
 
 # dummies
 
-@pytest.mark.parametrize("rows, line", [
-    ("AA BB BB AA D", "row 1: 0 dummy gates at the left end, 1 stated"),
-    ("D AA BB BB AA", "row 1: 0 dummy gates at the right end, 1 stated"),
-    ("D D AA BB BB AA D", "row 1: 2 dummy gates at the left end, 1 stated"),
-    ("D AA BB BB AA D D", "row 1: 2 dummy gates at the right end, 1 stated"),
-    ("D AA BB D BB AA D", "row 1: 1 dummy gate inside the row"),
-])
-def test_dummies_at_each_end(tmp_path, rows, line):
-    rc, out = check(tmp_path, rows=(rows,))
-    assert rc == 1 and f"pair1: pair: {line}" in out, out
+def row_end_cases():
+    """For a pair and a mirror: rows with a dummy too few or too many at each end, or one inside."""
+    cores = {"pair": "AA BB BB AA", "mirror": rl.MIRROR_ROW[2:-2]}
+    for base, core in cores.items():
+        tokens = core.split()
+        inside = " ".join(tokens[:len(tokens) // 2] + ["D"] + tokens[len(tokens) // 2:])
+        for row, line in ((f"{core} D", "0 dummy gates at the left end"),
+                          (f"D {core}", "0 dummy gates at the right end"),
+                          (f"D D {core} D", "2 dummy gates at the left end"),
+                          (f"D {core} D D", "2 dummy gates at the right end")):
+            yield base, row, f"row 1: {line}, 1 stated"
+        yield base, f"D {inside} D", "row 1: 1 dummy gate inside the row"
+
+
+@pytest.mark.parametrize("base, row, line", list(row_end_cases()))
+def test_dummies_at_each_end(tmp_path, base, row, line):
+    name = base + "1"
+    rc, out = run(tmp_path / "gds", rl.case(tmp_path, name, base, rows=(row,)))
+    assert rc == 1 and f"{name}: {base}: {line}" in out, out
     assert out.count("dummy gate") == 1, out    # the other end is not reported
 
 
@@ -186,20 +195,7 @@ def test_clean_pfet_mirror_without_diode_passes(tmp_path):
     assert "R-A=(0.000,0.000), R-B=(0.000,0.000), R-C=(0.000,0.000) um)" in out, out
 
 
-# mirror dummies, pattern, ring
-
-@pytest.mark.parametrize("rows, line", [
-    ("BB RR AA BB BB AA RR BB D", "row 1: 0 dummy gates at the left end, 1 stated"),
-    ("D BB RR AA BB BB AA RR BB", "row 1: 0 dummy gates at the right end, 1 stated"),
-    ("D D BB RR AA BB BB AA RR BB D", "row 1: 2 dummy gates at the left end, 1 stated"),
-    ("D BB RR AA BB BB AA RR BB D D", "row 1: 2 dummy gates at the right end, 1 stated"),
-    ("D BB RR AA BB D BB AA RR BB D", "row 1: 1 dummy gate inside the row"),
-])
-def test_mirror_dummies_at_each_end(tmp_path, rows, line):
-    rc, out = mirror(tmp_path, rows=(rows,))
-    assert rc == 1 and f"mirror1: mirror: {line}" in out, out
-    assert out.count("dummy gate") == 1, out
-
+# mirror pattern and ring
 
 def test_mirror_pattern_misses(tmp_path):
     rc, out = mirror(tmp_path, rows=("D BB AA RR BB BB AA RR BB D",))

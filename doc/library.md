@@ -117,8 +117,9 @@ the unit of w 5.73 l 8 is 2% above it.
 | w 5.73 l 8 | 2852 ohm | 2852.1 ohm |
 | w 0.35 l 4 | 29291 ohm | 29290.6 ohm |
 
-The simulated values come from the test res-value of tests/lib/res.test (`make
-test-lib`), which holds every unit within 2% of its hand calculation.
+The simulated values were printed by `ngspice -b res_value.sp` on the deck that the
+test res-value of tests/lib/res.test writes in build/tcltest, at commit f184315. The
+test holds every unit within 2% of its hand calculation in each run of `make test-lib`.
 
 Units of a row stand side by side 0.48 um apart, heads at one height. The dummy
 units at each end have both heads on vss. A metal1 strap beside each end of the row
