@@ -1,6 +1,7 @@
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
+export PDK_ROOT PYTHON_EXE
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 LIB := $(wildcard cirpave/*.tcl)
@@ -35,7 +36,7 @@ test-rule:
 signoff: cells
 	signoff run signoff/frontend.toml
 
-# Every step runs even after one fails, so that one run shows all that fails.
+# every step runs, so one run shows all that fails
 test: cells
 	@rc=0; for t in test-lib test-rule check-match signoff; do \
 		s=$$(date +%s); $(MAKE) --no-print-directory $$t || { rc=1; echo "step $$t FAILED"; }; \

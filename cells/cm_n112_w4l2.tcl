@@ -1,2 +1,1 @@
-# nmos mirror 1:1:2, two tokens a unit
 cirpave::mirror name cm_n112_w4l2 device nfet_g5v0d10v5 w 4 l 2 ratio {1 1 2} pattern interdigit dummies 1 guard ptap

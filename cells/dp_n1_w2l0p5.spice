@@ -1,9 +1,6 @@
-* dp_n1_w2l0p5: NMOS differential pair, one row ABBA
-* Written by hand from the cell's intent, not from its layout. Each half is 4 fingers
-* (m=4) of w=2 l=0.5; the row-end dummies have gate, source and drain on s and are
-* shorted devices, which LVS drops, so they are not listed here.
-* Ports: da db drains, ga gb gates, s common source, vss body (the guard ring).
+* dp_n1_w2l0p5 NMOS differential pair, one row ABBA
 .subckt dp_n1_w2l0p5 da db ga gb s vss
+* the row-end dummies are shorted devices, which lvs drops
 XA da ga s vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 m=4
 XB db gb s vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 m=4
 .ends

@@ -1,2 +1,1 @@
-# dp_p1_w4l1: PMOS pair, one row ABBA, 4 fingers a half of w 4 l 1, in an n-well ringed by ntap tied to vdd.
 cirpave::diffpair name dp_p1_w4l1 device pfet_g5v0d10v5 w 4 l 1 pattern {AA BB BB AA} dummies 1 guard ntap

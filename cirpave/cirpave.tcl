@@ -3,18 +3,16 @@ package provide cirpave 0.1
 namespace eval cirpave {
     variable grid 0.005
     variable kit sky130A
-    # Extent (um) of what has been painted in the cell being drawn.
+    # painted extent, um
     variable bbox {}
-    # Thick-oxide (5 V gate, 10 V drain) devices and their minimum drawn sizes.
     variable mos {
         nfet_g5v0d10v5 {model sky130_fd_pr__nfet_g5v0d10v5 diff mvndiff dc mvndc well {} tap mvpsd tc mvpsc lmin 0.5 wmin 0.42}
         pfet_g5v0d10v5 {model sky130_fd_pr__pfet_g5v0d10v5 diff mvpdiff dc mvpdc well nwell tap mvnsd tc mvnsc lmin 0.5 wmin 0.42}
     }
-    # The widths res_xhigh_po exists in (the kit's models are binned by width).
+    # kit widths of res_xhigh_po
     variable reswidths {0.35 0.69 1.41 2.85 5.73}
-    # Layout rules used by the generators (um), from the sky130A Magic rule deck. Magic's
-    # contact types are drawn at the size of the cut plus its metal enclosure: a via
-    # is 0.26 um (0.15 cut, 0.055 each side), a via2 0.28 um (0.2 cut, 0.04 each side).
+    # Magic draws a via as its cut plus the metal1 enclosure (0.26 um) and a via2 as
+    # its cut plus the metal2 enclosure (0.28 um), so those sizes stand here.
     variable R
     array set R {
         co 0.17  co_sp 0.17  diff_co 0.06  gate_co 0.055
@@ -27,7 +25,6 @@ namespace eval cirpave {
     }
 }
 
-# Refuse any technology but the one the library is drawn for.
 proc cirpave::require_kit {{name ""}} {
     variable kit
     if {$name eq ""} {
@@ -39,18 +36,15 @@ proc cirpave::require_kit {{name ""}} {
     return $name
 }
 
-# A length in um snapped to the 5 nm grid, in internal units: the 5 nm grid is one
-# internal unit of sky130A at Magic's default scale of 200 units a um.
+# The 5 nm grid is one internal unit of sky130A at Magic's default 200 units a um.
 proc cirpave::u {v} { return [expr {round(double($v) / 0.005)}] }
-# Units times 5 over 1000 rather than times 0.005: the quotient is the double nearest
-# the decimal, so a snapped 0.35 prints as 0.35 in messages and returned sizes.
+# Units times 5 over 1000 give the double nearest the decimal, so a snapped 0.35
+# prints as 0.35.
 proc cirpave::snap {v} { return [expr {[u $v] * 5 / 1000.0}] }
-# A length as Magic reads it: micrometres on the grid.
 proc cirpave::um {v} { return [format %.3fum [snap $v]] }
-# Set Magic's box from um coordinates.
 proc cirpave::setbox {x1 y1 x2 y2} { box values [um $x1] [um $y1] [um $x2] [um $y2] }
 
-# Parse "key value ..." against a dict of defaults; an unknown key is refused by name.
+# key value pairs over defaults
 proc cirpave::options {cmd defaults argv} {
     if {[llength $argv] % 2} {
         error "cirpave::$cmd: parameters come in key value pairs"
@@ -68,9 +62,13 @@ proc cirpave::options {cmd defaults argv} {
     return $p
 }
 
+# A value off the grid is refused as written, since the schematic carries that value.
 proc cirpave::number {cmd name v} {
     if {![string is double -strict $v]} {
         error "cirpave::$cmd: $name $v is not a number"
+    }
+    if {abs($v / 0.005 - round($v / 0.005)) > 1e-6} {
+        error "cirpave::$cmd: $name $v is not on the 5 nm grid"
     }
     return [snap $v]
 }
@@ -83,20 +81,27 @@ proc cirpave::device {cmd dev} {
     return [dict get $mos $dev]
 }
 
-proc cirpave::check_wl {cmd dev w l} {
+# floor: a command's own least w, named by why where it binds
+proc cirpave::check_wl {cmd dev w l {floor 0} {why ""}} {
     set d [device $cmd $dev]
-    set l [number $cmd l $l]
-    set w [number $cmd w $w]
-    if {$l < [dict get $d lmin] - 1e-9} {
+    set lv [number $cmd l $l]
+    set wv [number $cmd w $w]
+    if {$lv < [dict get $d lmin] - 1e-9} {
         error "cirpave::$cmd: l $l is below [dict get $d lmin] um"
     }
-    if {$w < [dict get $d wmin] - 1e-9} {
-        error "cirpave::$cmd: w $w is below [dict get $d wmin] um"
+    set least [dict get $d wmin]
+    set reason ""
+    if {$floor > $least} {
+        set least [snap $floor]
+        set reason ", $why"
     }
-    return [list $w $l]
+    if {$wv < $least - 1e-9} {
+        error "cirpave::$cmd: w $w is below $least um$reason"
+    }
+    return [list $wv $lv]
 }
 
-# Paint a rectangle given in um (snapped).
+# rectangle in um
 proc cirpave::rect {layer x1 y1 x2 y2} {
     if {$x2 < $x1} { lassign [list $x2 $x1] x1 x2 }
     if {$y2 < $y1} { lassign [list $y2 $y1] y1 y2 }
@@ -111,24 +116,32 @@ proc cirpave::rect {layer x1 y1 x2 y2} {
     }
 }
 
-# A rectangle by centre and size.
+# rectangle by centre and size
 proc cirpave::crect {layer xc yc w h} {
     rect $layer [expr {$xc - $w/2.0}] [expr {$yc - $h/2.0}] [expr {$xc + $w/2.0}] [expr {$yc + $h/2.0}]
 }
 
-# A row of contacts (or vias) of size s at pitch p, centred in the span lo..hi along one axis.
-# Returns the centres.
+# Centres of a row of cuts of size s and spacing sp within lo..hi. The pitch is the
+# least on the grid not under s + sp and the group is centred to the grid, so that
+# no gap rounds below sp.
 proc cirpave::spread {lo hi s sp} {
-    set n [expr {int(floor(($hi - $lo + $sp) / ($s + $sp) + 1e-9))}]
-    if {$n < 1} { return {} }
-    set used [expr {$n * $s + ($n - 1) * $sp}]
-    set c0 [expr {$lo + ($hi - $lo - $used) / 2.0 + $s / 2.0}]
+    variable grid
+    set a [expr {int(ceil($lo / $grid - 1e-6))}]
+    set b [expr {int(floor($hi / $grid + 1e-6))}]
+    set size [expr {int(ceil($s / $grid - 1e-6))}]
+    set pitch [expr {int(ceil(($s + $sp) / $grid - 1e-6))}]
+    if {$b - $a < $size} { return {} }
+    set n [expr {($b - $a - $size) / $pitch + 1}]
+    set used [expr {($n - 1) * $pitch + $size}]
+    set e0 [expr {$a + ($b - $a - $used) / 2}]
     set out {}
-    for {set i 0} {$i < $n} {incr i} { lappend out [snap [expr {$c0 + $i * ($s + $sp)}]] }
+    for {set i 0} {$i < $n} {incr i} {
+        lappend out [expr {(2 * ($e0 + $i * $pitch) + $size) * 5 / 2000.0}]
+    }
     return $out
 }
 
-# Contacts of type ctype in a column at x, spread over y1..y2.
+# column of cuts at x
 proc cirpave::colcuts {ctype x y1 y2 s sp} {
     set cs [spread $y1 $y2 $s $sp]
     if {![llength $cs]} { error "cirpave: no room for a $ctype between $y1 and $y2" }
@@ -142,7 +155,7 @@ proc cirpave::rowcuts {ctype y x1 x2 s sp} {
     return $cs
 }
 
-# A port label on a metal rectangle; ports are numbered in the order they are made.
+# port label on metal
 proc cirpave::pin {name layer x1 y1 x2 y2 {class inout} {use signal}} {
     setbox $x1 $y1 $x2 $y2
     magic::label $name c $layer
@@ -151,7 +164,7 @@ proc cirpave::pin {name layer x1 y1 x2 y2 {class inout} {use signal}} {
     magic::port use $use
 }
 
-# Start a fresh cell: open or create it, erase everything in it.
+# empty cell of this name
 proc cirpave::newcell {name} {
     require_kit
     load $name -silent
@@ -162,9 +175,9 @@ proc cirpave::newcell {name} {
     return $name
 }
 
-# Finish a cell: bounding box, the returned dict of name, size and ports.
+# name, size and ports
 proc cirpave::finish {name ports} {
-    # Port order follows the schematic's subcircuit line.
+    # port order of the subcircuit line
     set i 1
     foreach p $ports {
         if {![catch {magic::port $p index} _]} { magic::port $p index $i; incr i }
@@ -177,7 +190,7 @@ proc cirpave::finish {name ports} {
     return [dict create name $name width [snap $w] height [snap $h] ports $ports]
 }
 
-# Run a drawing body so that on any error the cell is left empty (nothing drawn).
+# A failed body leaves the cell empty, so a refusal draws nothing.
 proc cirpave::guarded {name body} {
     if {[catch {uplevel 1 $body} res opts]} {
         catch {select top cell; erase *; erase labels}

@@ -8,8 +8,7 @@ proc cirpave::ringtype {cmd type {key guard}} {
     }
 }
 
-# A closed ring tw wide whose inner edge is the box, tap diffusion with contacts, li and
-# metal1; an ntap ring's n-well covers the ring and all inside it. Returns the outer box.
+# closed ring around a box
 proc cirpave::ring {type x1 y1 x2 y2 tw} {
     variable R
     set t [ringtype ring $type]
@@ -69,8 +68,7 @@ proc cirpave::bodynet {dev} {
     return [expr {$dev eq "nfet_g5v0d10v5" ? "vss" : "vdd"}]
 }
 
-# guard none leaves the ring to the block that places the group (one ring around
-# several groups); its body is then the block's substrate or n-well.
+# guard none leaves the ring to the block that rings several groups together
 proc cirpave::guard_for {cmd dev guard} {
     set want [expr {$dev eq "nfet_g5v0d10v5" ? "ptap" : "ntap"}]
     if {$guard eq ""} { set guard $want }

@@ -5,10 +5,8 @@ proc cirpave::gcd {a b} {
     return $a
 }
 
-# The interdigitated row of tokens: a left half, the one device with an odd count in
-# the centre, and the left half mirrored, so every device's centroid is the row's centre.
-# Each device's j-th token of its h in the left half wants the place (j + 1/2)/h along
-# it; tokens go in the order of these places, ties to the earlier device.
+# A left half, the odd device in the centre and the half mirrored put every centroid
+# at the row's centre. Token j of h in the half wants the place (j + 1/2)/h.
 proc cirpave::interdigit {letters counts} {
     set halves {}
     set centre {}
@@ -34,8 +32,6 @@ proc cirpave::mirror {args} {
         ratio -required- pattern interdigit unit auto dummies 1 dummynet s guard "" diode 1] $args]
     set dev [dict get $p device]
     set d [device mirror $dev]
-    lassign [check_wl mirror $dev [dict get $p w] [dict get $p l]] w l
-    set k [dummy_count mirror [dict get $p dummies] [dict get $p dummynet]]
     set guard [guard_for mirror $dev [dict get $p guard]]
     set diode [dict get $p diode]
     if {$diode ni {0 1}} { error "cirpave::mirror: diode $diode is not 1 or 0" }
@@ -51,6 +47,12 @@ proc cirpave::mirror {args} {
         error "cirpave::mirror: ratio {$ratio} has [expr {[llength $ratio] - 1}] outputs, more than the 16 letters A to Q but D"
     }
     set letters [list R {*}$outputs]
+
+    # one metal2 rail a drain and one for s, 0.30 um wide and 0.14 um apart
+    set n [expr {[llength $ratio] + 1}]
+    set floor [expr {$n * (0.30 + $R(m2_sp))}]
+    lassign [check_wl mirror $dev [dict get $p w] [dict get $p l] $floor "the least that holds the $n metal2 rails"] w l
+    set k [dummy_count mirror [dict get $p dummies] [dict get $p dummynet]]
     set unit [dict get $p unit]
     if {$unit ne "auto" && ![regexp {^[1-9][0-9]*$} $unit]} {
         error "cirpave::mirror: unit $unit is not a positive integer or auto"
@@ -91,14 +93,13 @@ proc cirpave::mirror {args} {
     set drains [list R $rdrain]
     foreach c $outputs { lappend drains $c d[string tolower $c] }
     set nets [concat [dict values $drains] s]
-    set n [llength $nets]
-    set wmin [expr {$n * (0.30 + $R(m2_sp))}]
-    if {$w < $wmin - 1e-9} { error "cirpave::mirror: w $w is below [snap $wmin] um, the least that holds the $n metal2 rails" }
+    set wu [u $w]
+    set pitch [expr {$wu / $n}]
+    set y [expr {$wu - ($wu - $n * $pitch) / 2 - $pitch / 2}]
     set rails {}
-    set i 0
     foreach net $nets {
-        dict set rails $net [snap [expr {$w - ($i + 0.5) * $w / $n}]]
-        incr i
+        dict set rails $net [expr {$y * 5 / 1000.0}]
+        set y [expr {$y - $pitch}]
     }
     set gates [dict create]
     foreach c $letters { dict set gates $c g }

@@ -1,7 +1,7 @@
 namespace eval cirpave {}
 
-# Each stripe's metal1 drops a via1 onto the metal2 rail of its net, so every stripe of
-# a net sees the same wiring. rails gives each rail's centre above the strip's lower edge.
+# Each stripe drops a via onto its net's metal2 rail, so every stripe of a net sees the
+# same wiring. rails holds each rail's height above the strip's lower edge.
 proc cirpave::mosrow {dev w l x0 y0 fingers sd rails sides} {
     variable R
     set d [device mosrow $dev]
@@ -58,7 +58,7 @@ proc cirpave::mosrow {dev w l x0 y0 fingers sd rails sides} {
         set yr [expr {$y0 + [dict get $rails $net]}]
         set vy1 [expr {$yr - $R(via)/2.0 - $R(m1_via_end)}]
         set vy2 [expr {$yr + $R(via)/2.0 + $R(m1_via_end)}]
-        if {$vy1 < $y0 - 0.02 || $vy2 > $ytop + 0.02} {
+        if {$vy1 < $y0 - 1e-9 || $vy2 > $ytop + 1e-9} {
             error "cirpave::mosrow: w $w is too narrow for the metal2 rail of net $net"
         }
         if {$vy1 < $my1} { set my1 $vy1 }
@@ -93,8 +93,7 @@ proc cirpave::mosrow {dev w l x0 y0 fingers sd rails sides} {
         lappend gates [list $g $kind $xc $side]
     }
 
-    # A run of dummies at either row end is joined by an li bar, over its own contact
-    # pads, to the stripes beside it, which carry the shared net.
+    # end dummies by an li bar to the shared net
     set runs {}
     set i 0
     while {$i < $n && [lindex $fingers $i 1] eq "dummy"} { incr i }
@@ -143,8 +142,8 @@ proc cirpave::mosrow {dev w l x0 y0 fingers sd rails sides} {
         stripes $xs gatex $xg gates $gates grails $grails stripe_m1 $stripe_m1 dev $dev w $w l $l]
 }
 
-# A pattern's rows of tokens, "/" between rows. A token is two fingers of one device
-# sharing a drain, so row ends and token boundaries are the common source.
+# A token is two fingers of one device sharing a drain, so that row ends and token
+# boundaries are the common source.
 proc cirpave::parse_pattern {cmd pattern letters} {
     set choices [join [lrange $letters 0 end-1] ", "]
     if {[llength $letters] > 1} { append choices " or " }

@@ -4,31 +4,58 @@ proc cirpave::diffpair {args} {
     variable R
     variable mos
     set p [options diffpair [dict create name -required- device nfet_g5v0d10v5 w -required- l -required- \
-        pattern -required- dummies 1 dummynet s guard ""] $args]
+        pattern -required- dummies 1 dummynet s guard "" centroid on] $args]
     set dev [dict get $p device]
     set d [device diffpair $dev]
-    lassign [check_wl diffpair $dev [dict get $p w] [dict get $p l]] w l
+
+    # The three metal2 rails sit at w/2 and w/2 +- off, off at least 0.44 um, each
+    # with its via 0.16 um clear of the diffusion's edges.
+    set floor [expr {2 * (0.44 + $R(via)/2.0 + $R(m1_via_end))}]
+    lassign [check_wl diffpair $dev [dict get $p w] [dict get $p l] $floor "the least that holds the three metal2 rails"] w l
     set k [dummy_count diffpair [dict get $p dummies] [dict get $p dummynet]]
     set guard [guard_for diffpair $dev [dict get $p guard]]
+    set centroid [dict get $p centroid]
+    if {![string is boolean -strict $centroid]} { error "cirpave::diffpair: centroid $centroid is not on or off" }
     set rows [parse_pattern diffpair [dict get $p pattern] {A B}]
     set na 0; set nb 0
     foreach row $rows { foreach t $row { if {$t eq "A"} { incr na } else { incr nb } } }
     if {$na != $nb} { error "cirpave::diffpair: pattern {[dict get $p pattern]} gives A $na and B $nb pairs of fingers; the halves must be equal" }
+    set rowpitch [snap [expr {$w + 2 * ($R(pc_diff) + $R(co) + $R(li_co)) + 0.3}]]
+
+    # token centroids of the halves
+    set sum {A {0 0} B {0 0}}
+    set r 0
+    foreach row $rows {
+        set j 0
+        foreach t $row {
+            lassign [dict get $sum $t] x y
+            dict set sum $t [list [expr {$x + $j}] [expr {$y + $r}]]
+            incr j
+        }
+        incr r
+    }
+    lassign [dict get $sum A] ax ay
+    lassign [dict get $sum B] bx by
+    set dx [expr {($ax - $bx) * 2 * ($l + $R(sd)) / $na}]
+    set dy [expr {($ay - $by) * $rowpitch / $na}]
+    if {$centroid && (abs($dx) > 1e-6 || abs($dy) > 1e-6)} {
+        error [format "cirpave::diffpair: pattern {%s} puts A's centroid (%.3f, %.3f) um from B's (centroid off draws it)" \
+            [dict get $p pattern] $dx $dy]
+    }
 
     # The wiring of the halves is mirror-symmetric: ga's rail above each row and gb's
     # below, da's metal2 rail above s and db's below at equal offsets, and in a
     # two-row pair A's straps on the left and B's on the right.
-    set off [expr {max(0.44, [snap [expr {$w / 4.0}]])}]
-    set wmin [expr {2 * ($off + $R(via)/2.0 + $R(m1_via_end))}]
-    if {$w < $wmin - 0.02} { error "cirpave::diffpair: w $w is below [snap $wmin] um, the least that holds the three metal2 rails" }
-    set rails [dict create da [snap [expr {$w/2.0 + $off}]] s [snap [expr {$w/2.0}]] db [snap [expr {$w/2.0 - $off}]]]
+    set wu [u $w]
+    set off [expr {max(88, round($wu / 4.0))}]
+    set mid [expr {$wu / 2}]
+    set rails [dict create da [expr {($mid + $off) * 5 / 1000.0}] s [expr {$mid * 5 / 1000.0}] db [expr {($mid - $off) * 5 / 1000.0}]]
     set sides {ga top gb bottom}
     set name [dict get $p name]
     set bulk [bodynet $dev]
 
     newcell $name
     guarded $name {
-        set rowpitch [snap [expr {$w + 2 * ($R(pc_diff) + $R(co) + $R(li_co)) + 0.3}]]
         set geo {}
         set y0 0
         foreach row $rows {
@@ -102,5 +129,6 @@ proc cirpave::diffpair {args} {
     dict set r rows $rows
     dict set r dummies $k
     dict set r ring $guard
+    dict set r centroid [expr {$centroid ? "on" : "off"}]
     return $r
 }

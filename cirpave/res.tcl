@@ -1,9 +1,6 @@
 namespace eval cirpave {
-    # A head is the unit's contact region (xpc), 2.16 um long: a 2.0 um licon slot
-    # and 0.08 um of poly at each end of it. Magic extracts a unit's length as its
-    # body plus 0.08 um into each head, the length the kit's model takes, so the
-    # body is drawn 0.16 um shorter than l. The body is 0.35 um long at least (P+
-    # poly.1a, a width rule), so l is 0.51 um at least.
+    # Magic extracts l as the body plus 0.08 um into each 2.16 um head, so the body
+    # is drawn 0.16 um short. P+ poly.1a wants a body of 0.35 um, hence lmin 0.51.
     variable RES
     array set RES {
         head 2.16  head_in 0.08  lmin 0.51
@@ -19,15 +16,15 @@ proc cirpave::resmodel {w} {
 proc cirpave::check_res {cmd w l} {
     variable reswidths
     variable RES
-    set w [number $cmd w $w]
-    set l [number $cmd l $l]
-    if {[lsearch -exact [lmap v $reswidths { snap $v }] $w] < 0} {
+    set wv [number $cmd w $w]
+    set lv [number $cmd l $l]
+    if {[lsearch -exact [lmap v $reswidths { snap $v }] $wv] < 0} {
         error "cirpave::$cmd: w $w is not a width of res_xhigh_po ([join $reswidths {, }] um)"
     }
-    if {$l < $RES(lmin) - 1e-9} {
+    if {$lv < $RES(lmin) - 1e-9} {
         error "cirpave::$cmd: l $l is below $RES(lmin) um"
     }
-    return [list $w $l]
+    return [list $wv $lv]
 }
 
 proc cirpave::count {cmd name v least} {
@@ -44,9 +41,7 @@ proc cirpave::resguard {cmd guard} {
     return $guard
 }
 
-# One unit with its lower left corner at x0 0: bottom head, body, top head, each head
-# under li, mcons and a metal1 pad. Returns the pads of the top head (a) and of the
-# bottom head (b), each {x1 y1 x2 y2}.
+# one unit from x0, pads of heads a and b
 proc cirpave::resunit {w l x0} {
     variable R
     variable RES
@@ -66,11 +61,8 @@ proc cirpave::resunit {w l x0} {
     return $pads
 }
 
-# n units with k dummies at each end, side by side along x, heads at one height,
-# a ptap ring around them or none. The dummies' heads are joined in metal1 at each
-# end to a strap outside the row, which meets the ring (or, with no ring, a bar
-# under the row joins the two straps). Returns a dict: the pads a and b of each
-# active unit in order, and the bar or ring side to label vss on (or {}).
+# A strap beside each row end ties the dummies' heads to the ring, or with no ring
+# to a bar under the row, since a dummy left floating would not match its neighbour.
 proc cirpave::resrow_draw {w l n k guard} {
     variable R
     variable RES

@@ -1,8 +1,5 @@
-* Study (second plan review, case 4): an inverse R-2R current divider whose two outputs
-* sit at unequal voltages. Ideal resistors (behavioural current branches of 2R), R = 10k,
-* Iref = 20 uA (0.2 V across the divider), code 192 (D1 = D2 = 1 to outp), outp 11.5 mV
-* above outn (64 LSB x 0.18 mV across Rs). A study deck, not a bench of a signed-off block.
-* Run: ngspice -b benches/studies/r2r_unequal_outputs.sp
+* Study (review row R4): an inverse R-2R divider whose two outputs sit at unequal voltages
+* Iref 20 uA puts 0.2 V across the divider. outp sits 64 LSB of 0.18 mV above outn.
 .param R=10k dv=11.5m
 Iref 0 n1 20u
 VP outp 0 {1.0+dv}
@@ -14,7 +11,7 @@ R4 n4 n5 {R}
 R5 n5 n6 {R}
 R6 n6 n7 {R}
 R7 n7 n8 {R}
-* The 2R branches, steered by the code: D1, D2 to outp, D3..D8 to outn; Bt terminates.
+* code 192: D1 and D2 to outp
 B1 n1 outp I = v(n1,outp)/(2*R)
 B2 n2 outp I = v(n2,outp)/(2*R)
 B3 n3 outn I = v(n3,outn)/(2*R)

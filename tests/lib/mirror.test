@@ -141,7 +141,8 @@ set mirror_good {device nfet_g5v0d10v5 w 2 l 1 ratio {1 2}}
 # id change expected-message (glob)
 foreach {id change want} {
     l-short     {l 0.495}                    {*l 0.495 is below 0.5 um*}
-    w-kit       {w 0.415}                    {*w 0.415 is below 0.42 um*}
+    w-kit       {w 0.415}                    {*w 0.415 is below 1.32 um, the least that holds the 3 metal2 rails*}
+    w-grid      {w 1.3325}                   {*w 1.3325 is not on the 5 nm grid*}
     w-nan       {w abc}                      {*w abc is not a number*}
     w-rails3    {w 1.315}                    {*w 1.315 is below 1.32 um, the least that holds the 3 metal2 rails*}
     w-rails4    {ratio {1 1 2} w 1.755}      {*w 1.755 is below 1.76 um, the least that holds the 4 metal2 rails*}

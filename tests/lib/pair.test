@@ -37,7 +37,7 @@ foreach {name dev w l pattern k} $pairs {
 # The read-back must see a pair that is not common-centroid: {AA BB} puts A two finger
 # pitches, 2 (l + 0.29 um), left of B.
 test pair-readback-control "read-back of {AA BB}: order and A-B offset of two pitches" -body {
-    set devs [tlib::pair t_pctl device nfet_g5v0d10v5 w 2 l 0.5 pattern {AA BB} dummies 1]
+    set devs [tlib::pair t_pctl device nfet_g5v0d10v5 w 2 l 0.5 pattern {AA BB} dummies 1 centroid off]
     list [tlib::order $devs] [tlib::offset $devs A B]
 } -result {{{D A A B B D}} {A-B dx -1.5800 dy 0.0000 um}}
 
@@ -47,3 +47,11 @@ foreach {cell dev well} {t_pnone_n nfet_g5v0d10v5 0 t_pnone_p pfet_g5v0d10v5 1} 
         list [tlib::layers $cell] [dict get $r ports] [dict get $r ring]
     } -result [list [list 0 $well {da db ga gb s}] {da db ga gb s} none]
 }
+
+# A row whose halves cannot share a centroid is drawn with centroid off: tokens
+# A 0 3 4 and B 1 2 5 put A a third of a token pitch, 2 (l + 0.29) / 3 um, left of B.
+test pair-centroid-off "{AA BB BB AA AA BB} with centroid off: drawn in order, A 0.5267 um left of B" -body {
+    set r [cirpave::diffpair name t_pcoff device nfet_g5v0d10v5 w 2 l 0.5 pattern {AA BB BB AA AA BB} dummies 1 centroid off]
+    set devs [tlib::extract t_pcoff]
+    list [dict get $r centroid] [tlib::order $devs] [tlib::offset $devs A B]
+} -result {off {{D A A B B B B A A A A B B D}} {A-B dx -0.5267 dy 0.0000 um}}

@@ -179,13 +179,14 @@ foreach {id command change want} {
     guard      resistor {guard ntap} {*guard ntap is unknown for res_xhigh_po*}
     unknown    resistor {n 2}        {*unknown parameter n*}
     missing    resistor {w -}        {*parameter w is required*}
-    row-w      resrow   {w 6}        {*w 6.0 is not a width of res_xhigh_po*}
+    row-w      resrow   {w 6}        {*w 6 is not a width of res_xhigh_po*}
     row-l      resrow   {l 0.45}     {*l 0.45 is below 0.51 um*}
     row-n0     resrow   {n 0}        {*n 0 is not a count of 1 or more*}
     row-nfrac  resrow   {n 2.5}      {*n 2.5 is not a count of 1 or more*}
     row-dummy  resrow   {dummies -1} {*dummies -1 is not a count of 0 or more*}
     row-guard  resrow   {guard xtap} {*guard xtap is unknown for res_xhigh_po*}
     row-miss   resrow   {n -}        {*parameter n is required*}
+    l-grid     resistor {l 3.0025}   {*l 3.0025 is not on the 5 nm grid*}
 } {
     test res-refuse-$id "$command refuses [list $change], draws nothing" \
         -body [list tlib::refused $command t_rf_res_$id [dict get $res_good $command] $change] \

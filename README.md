@@ -10,18 +10,26 @@ guard ring and labelled ports. It is proved on the calibrated folding front end 
 inverse R-2R offset trim, foreground calibration, bandgap and reference ladder).
 
 This release holds the library's finger rows, guard rings, differential pairs,
-interdigitated current mirrors and res_xhigh_po units and rows, with fourteen primitive
+interdigitated current mirrors and res_xhigh_po units and rows, with fifteen primitive
 cells signed off in DRC, LVS and extraction, and the project's matching rule. The blocks
 of the front end are not built yet: `signoff/pending` lists every open row and every
 unbuilt part.
 
 ## Use
 
-    package require cirpave
-    cirpave::diffpair name dp1 device nfet_g5v0d10v5 w 4 l 1 pattern {AA BB BB AA} dummies 1 guard ptap
-    cirpave::mirror   name cm1 device nfet_g5v0d10v5 w 4 l 2 ratio {1 1 2} pattern interdigit dummies 1 guard ptap
-    cirpave::resrow   name row1 w 5.73 l 8 n 4 dummies 1 guard ptap
+Start Magic with the kit's magicrc, put the library's folder on `auto_path` and load
+it. Here the clone is ~/cirpave.
 
+    magic -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+
+    % set cirpave ~/cirpave/cirpave
+    % lappend auto_path $cirpave
+    % package require cirpave
+    % cirpave::diffpair name dp1 device nfet_g5v0d10v5 w 4 l 1 pattern {AA BB BB AA} dummies 1
+    % save dp1
+
+A batch run takes the same lines in a script:
+`magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc draw.tcl`.
 doc/library.md gives every command's parameters and ports. Every command refuses a bad
 parameter with an error naming it and draws nothing.
 

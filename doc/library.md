@@ -2,8 +2,9 @@
 
 Each command draws one Magic cell from layers in the sky130A technology and returns a
 dict of the cell's name, width, height and ports, with the SPICE subcircuit of its
-devices under `spice`. Lengths are in micrometres and are snapped to the 5 nm grid.
-A bad parameter is refused with an error that names it, and nothing is drawn.
+devices under `spice`. Lengths are in micrometres on the 5 nm grid. A bad parameter
+is refused with an error that names it as written, and nothing is drawn. A length off
+the grid is refused, since the hand-written schematic carries the written value.
 
     package require cirpave
     cirpave::diffpair  name dp1 device nfet_g5v0d10v5 w 4 l 1 pattern {AA BB BB AA} dummies 1 guard ptap
@@ -20,6 +21,8 @@ ends and every boundary between tokens are the common source s. The dummies at e
 row end have gate, source and drain on s. They carry no current, and LVS drops them
 as shorted devices. Each source and drain stripe reaches the metal2 rail of its net
 through its own via, so every stripe of a net sees the same wiring.
+Every row or column of contact cuts stands at one pitch on the grid, never under the
+cut's size plus its spacing, and the group is centred to the grid.
 
 | device | model | least w | least l | ring | body port |
 |---|---|---|---|---|---|
@@ -39,11 +42,19 @@ several groups rings them together. A PMOS group then still gets its n-well.
 | pattern | required | tokens AA and BB, rows bottom up, `/` between rows |
 | dummies | 1 | dummy fingers at each row end |
 | guard | ptap for NMOS, ntap for PMOS | or none |
+| centroid | on | off draws a pattern whose halves' centroids differ |
 
 The halves must have equal token counts. Two rows with mirrored patterns, such as
 `{AA BB / BB AA}`, put the halves in common centroid in both directions. The
 wiring of the halves is mirror-symmetric: A's gate rail lies above each row and B's
 below, and A's drain rail lies as far above the source rail as B's lies below it.
+The three metal2 rails make 1.2 um the least w of a pair.
+
+With `centroid on` a pattern whose halves' token centroids differ is refused, and
+the message gives A's offset from B. One row of three tokens a half, such as
+`{AA BB BB AA AA BB}`, can do no better than a third of a token pitch. `centroid off`
+draws such a pattern for an interdigitated pair whose .match says
+`centroid = false`.
 
 | port | net |
 |---|---|
@@ -68,7 +79,8 @@ below, and A's drain rail lies as far above the source rail as B's lies below it
 
 The reference is R and the outputs are A, B, C and on in ratio order, skipping D.
 All gates share one rail above the row. The metal2 rails hold one net each, the
-reference drain, the output drains and s, so w must be 0.44 um a rail at least.
+reference drain, the output drains and s, so w must be 0.44 um a rail at least. The
+rails stand at one pitch on the grid.
 
 `pattern interdigit` gives device i the tokens ratio_i times unit. The row is a left
 half, a centre token and the left half mirrored, so that every output's gate
@@ -146,3 +158,26 @@ A cell of one closed ring of tap diffusion with contacts, local interconnect and
 metal1, whose inner edge is the box `around`. `type` is ptap or ntap, `width` is
 0.41 um at least, and `net` names the port on the ring (vss for ptap and vdd for
 ntap by default). An ntap ring's n-well covers the ring and everything inside it.
+
+## Cells
+
+The cells in cells/ are drawn by `make` and signed off in DRC, LVS and extraction by
+`signoff run signoff/frontend.toml`.
+
+| cell | what it is |
+|---|---|
+| dp_n1_w1p2l0p5 | NMOS pair at the least w, one row ABBA, four fingers a half |
+| dp_n1_w2l0p5 | NMOS pair, one row ABBA, the least gate capacitance for a fast fold |
+| dp_n1_w4l1 | NMOS pair, one row ABBA, longer gates for a lower offset |
+| dp_n2_w2l0p5 | NMOS pair, two rows in common centroid |
+| dp_n2_w4l1 | NMOS pair, two rows in common centroid |
+| dp_p1_w2l0p5 | PMOS pair, one row ABBA |
+| dp_p1_w4l1 | PMOS pair, one row ABBA |
+| dp_p2_w2l1 | PMOS pair, two rows in common centroid, two dummies at each row end |
+| cm_n12_w2l1 | NMOS mirror 1:2 |
+| cm_n112_w4l2 | NMOS mirror 1:1:2 |
+| cm_p11_w2l1 | PMOS mirror 1:1 |
+| cm_p112_w4l2 | PMOS mirror 1:1:2, two dummies at each row end |
+| res_w0p35l4 | one res_xhigh_po unit of the narrowest width |
+| res_w5p73l8 | one res_xhigh_po unit of the reference ladder's width |
+| resrow4_w5p73l8 | four units of w 5.73 l 8 in a row with end dummies |
