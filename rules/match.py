@@ -10,8 +10,8 @@ GRID = 0.005   # um, the manufacturing grid: centroids and unit sizes must agree
 EPS = 1e-9     # absorbs float rounding of exact grid steps
 MOS = {"kind": str, "name": str, "device": str, "common": str, "rows": int,
        "pattern": list, "dummies": int, "ring": str, "centroid": bool}
-KINDS = {"pair": dict(MOS, halves=dict),
-         "mirror": dict(MOS, devices=dict),
+KINDS = {"pair": dict(MOS, halves=dict, gates=dict),
+         "mirror": dict(MOS, devices=dict, gate=str),
          "resistors": {"kind": str, "name": str, "units": int, "dummies": int,
                        "dummynet": str, "ring": str}}
 DEVICES = {"nfet": "NMOS", "pfet": "PMOS"}
@@ -92,6 +92,28 @@ def read_group(g, where):
     if not all(isinstance(n, str) for n in nets) or len(set(nets)) != len(nets):
         raise InputError(f"{where}: each device needs a net of its own, none the common net")
     g["devices"] = devices
+
+    # gate nets
+    if kind == "pair":
+        gates = g.pop("gates")
+        if set(gates) != {"A", "B"}:
+            raise InputError(f"{where}: gates must name the gate nets of A and B")
+        if not all(isinstance(n, str) for n in gates.values()):
+            raise InputError(f"{where}: gates must name each gate net by a string")
+        if gates["A"] == gates["B"]:
+            raise InputError(f"{where}: gates of A and B are both {gates['A']}")
+        drains = set(devices.values())
+    else:
+        gate = g.pop("gate")
+        gates = {h: gate for h in devices}
+        # a diode-connected reference has its drain on the gate net
+        drains = set(devices.values()) - {devices["R"]}
+    for n in gates.values():
+        if n == g["common"]:
+            raise InputError(f"{where}: gate net {n} is the common net")
+        if n in drains:
+            raise InputError(f"{where}: gate net {n} is a drain net")
+    g["gates"] = gates
     pat = g["pattern"]
     if len(pat) != g["rows"] or not all(isinstance(r, str) and r.split() and
                                         set("".join(r.split())) <= set(devices) for r in pat):
@@ -101,10 +123,10 @@ def read_group(g, where):
 
 
 def extract(layout, top):
-    """Devices as dicts (type, s g d nets, gate centre x y and gate area in um), merged
-    diffusion polygons, merged tap polygons by ring type, and resistor units as dicts
-    (w, l, x centre, y bottom in um, urpm, heads: the top and bottom head's net or None,
-    reached: whether each head's net reaches li)."""
+    """Devices as dicts (type, s g d nets, gate centre x y and gate area in um, gate_li:
+    whether the gate net reaches li), merged diffusion polygons, merged tap polygons by
+    ring type, and resistor units as dicts (w, l, x centre, y bottom in um, urpm, heads:
+    the top and bottom head's net or None, reached: whether each head's net reaches li)."""
     top.flatten(-1, True)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     lay = {n: l2n.make_layer(layout.layer(*ld), n) for n, ld in DRAW.items()}
@@ -144,9 +166,11 @@ def extract(layout, top):
     for dev in circuit.each_device() if circuit else []:
         net = lambda t: (dev.net_for_terminal(t).name or "") if dev.net_for_terminal(t) else ""
         c = dev.trans.disp   # KLayout places a MOS device at the centre of its gate's box
+        gate = dev.net_for_terminal("G")
         devices.append({"type": dev.device_class().name, "s": net("S"), "g": net("G"),
                         "d": net("D"), "x": c.x, "y": c.y,
-                        "area": dev.parameter("W") * dev.parameter("L")})
+                        "area": dev.parameter("W") * dev.parameter("L"),
+                        "gate_li": bool(gate) and not l2n.shapes_of_net(gate, lay["li"], True).is_empty()})
 
     # Probe each head one database unit beyond its body's end: bodies run along y.
     dbu = layout.dbu
@@ -197,14 +221,35 @@ def ring(g, box, taps):
     return [f"no closed {g['ring']} ring around group {g['name']}"]
 
 
-def letter(dev, g):
-    """The device a gate belongs to, D for a dummy, ? for neither."""
+def drained(dev, g):
+    """The device whose drain net a finger's source or drain is on, D for a dummy, ? for none
+    or two."""
     c = g["common"]
     if dev["g"] == c and dev["s"] == c and dev["d"] == c:
         return "D"
     # By source and drain only: a diode-connected reference has its drain on the gate net.
     hit = [k for k, net in g["devices"].items() if net in (dev["s"], dev["d"])]
     return hit[0] if len(hit) == 1 else "?"
+
+
+def letter(dev, g):
+    """The device a finger belongs to by drain and gate, D for a dummy, ? for none."""
+    h = drained(dev, g)
+    return "?" if h in g["gates"] and dev["g"] != g["gates"][h] else h
+
+
+def wrong_gate(dev, g):
+    """What is wrong with a device finger's gate net, or None."""
+    h = drained(dev, g)
+    if h not in g["gates"] or dev["g"] == g["gates"][h]:
+        return None
+    if dev["g"]:
+        found = f"gate on {dev['g']}"
+    elif dev["gate_li"]:
+        found = "gate on an unnamed net"
+    else:
+        found = "gate floating (its poly reaches no li)"
+    return f"drain on {g['devices'][h]} ({h}), {found}, {g['gates'][h]} stated"
 
 
 def pairs(letters):
@@ -231,11 +276,19 @@ def check_mos(g, cell, verbose):
     if len(order) != g["rows"]:
         out.append(f"{len(order)} row{plural(len(order))} of group gates, {g['rows']} stated")
 
-    # dummies and pattern
+    # dummies, gate nets and pattern
     k = g["dummies"]
     for n, i in enumerate(order, 1):
-        seq = "".join(letter(d, g) for d in sorted(rows[i], key=lambda d: d["x"]))
+        fingers = sorted(rows[i], key=lambda d: d["x"])
+        seq = "".join(letter(d, g) for d in fingers)
         out += [f"row {n}: {line}" for line in ends(seq, k, "dummy gate")]
+
+        # fingers counted from the left end, dummies included
+        for j, d in enumerate(fingers, 1):
+            line = wrong_gate(d, g)
+            if line:
+                out.append(f"row {n}: finger {j} at x {d['x']:.3f} um: {line}")
+
         found = seq.replace("D", "")
         if n <= len(g["pattern"]):
             stated = g["pattern"][n - 1]

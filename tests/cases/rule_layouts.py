@@ -43,16 +43,18 @@ class Drawing:
         return b
 
     def contact(self, net, x, y, licon=True):
-        """A licon-li-mcon-met1 stack at (x, y) named net by a met1 label."""
+        """A licon-li-mcon-met1 stack at (x, y) named net by a met1 label, or unnamed for net ""."""
         if licon:
             self.box("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
         self.box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
         for layer in ("li", "met1"):
             self.box(layer, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-        self.shapes("met1_label").insert(db.Text(net, db.Trans(um(x), um(y))))
+        if net:
+            self.shapes("met1_label").insert(db.Text(net, db.Trans(um(x), um(y))))
 
-    def row(self, y0, w, tokens, implant, shift, nets):
-        """One row of fingers from x = 0, y = y0; shift maps a finger index to a gate offset in x (um).
+    def row(self, y0, w, tokens, implant, shift, nets, regate):
+        """One row of fingers from x = 0, y = y0; shift maps a finger index to a gate offset in x (um),
+        regate a finger index to its gate contact's net ("" unnamed, None no contact: floating).
         Finger i is a gate 0.5 long centred at x = 0.75 + i, so its gate area is 0.5 * w.
         Source/drain stripe j lies between x = j and x = j + 0.5. A token D is a dummy finger
         (gate, source and drain on s), XX two fingers of device X sharing its drain, with s
@@ -76,7 +78,9 @@ class Drawing:
             x = 0.75 + i + shift.get(i, 0.0)
             # The gate contact stands 0.8 above the diffusion, clear of a ring drawn tight on it.
             self.box("poly", x - 0.25, y0 - 0.2, x + 0.25, y0 + w + 1.0)
-            self.contact(net, x, y0 + w + 0.8)
+            net = regate.get(i, net)
+            if net is not None:
+                self.contact(net, x, y0 + w + 0.8)
         return db.Box(0, um(y0), um(n + 0.5), um(y0 + w))
 
     def ring(self, kind, around, margin, gap):
@@ -112,15 +116,16 @@ class Drawing:
 
 
 def mos(path, top, rows=("D AA BB BB AA D",), nets=None, device="nfet", ring="ptap", w=2.0,
-        margin=1.0, gap=0.0, shift=None, nwell=True):
+        margin=1.0, gap=0.0, shift=None, regate=None, nwell=True):
     """Fingers into the GDS file path with top cell top. rows: token strings bottom to top,
-    or (tokens, w) for a row of its own width; each row starts 2.0 above the one below."""
+    or (tokens, w) for a row of its own width; each row starts 2.0 above the one below.
+    shift and regate apply to the same finger index in every row."""
     d = Drawing(top)
     implant = "nsdm" if device == "nfet" else "psdm"
     y0, box = 0.0, db.Box()
     for r in rows:
         tokens, rw = (r, w) if isinstance(r, str) else r
-        box += d.row(y0, rw, tokens, implant, shift or {}, nets or PAIR_NETS)
+        box += d.row(y0, rw, tokens, implant, shift or {}, nets or PAIR_NETS, regate or {})
         y0 += rw + 2.0
     outer = d.ring(ring, box, margin, gap) if ring != "none" else box
     if nwell and (device == "pfet" or ring == "ntap"):
@@ -149,10 +154,10 @@ def resistors(path, top, units=RES_ROW, w=RES_W, l=RES_L, wider=None, longer=Non
 
 MATCHES = {
     "pair": {"kind": "pair", "name": "pair", "device": "nfet", "halves": {"A": "da", "B": "db"},
-             "common": "s", "rows": 1, "pattern": ["AA BB BB AA"], "dummies": 1, "ring": "ptap",
-             "centroid": True},
+             "gates": {"A": "ga", "B": "gb"}, "common": "s", "rows": 1, "pattern": ["AA BB BB AA"],
+             "dummies": 1, "ring": "ptap", "centroid": True},
     "mirror": {"kind": "mirror", "name": "mirror", "device": "nfet",
-               "devices": {"R": "g", "A": "da", "B": "db"}, "common": "s", "rows": 1,
+               "devices": {"R": "g", "A": "da", "B": "db"}, "gate": "g", "common": "s", "rows": 1,
                "pattern": ["BB RR AA BB BB AA RR BB"], "dummies": 1, "ring": "ptap",
                "centroid": True},
     "resistors": {"kind": "resistors", "name": "row", "units": 4, "dummies": 1,

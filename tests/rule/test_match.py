@@ -8,6 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
+import cut_gate  # noqa: E402
 import rule_layouts as rl  # noqa: E402
 
 RULE = ROOT / "rules" / "match.py"
@@ -269,6 +270,70 @@ def test_mirror_centroids_by_hand(tmp_path):
     assert "centroids of R and B differ by (-1.3333, 0.0000) um" in out, out
 
 
+# gate nets
+# Fingers of the pair row D AA BB BB AA D: A 1, 2, 7, 8; B 3 to 6; gates at x 0.75 + i.
+
+@pytest.mark.parametrize("finger, net, line, pattern", [
+    (1, "gb", "finger 2 at x 1.750 um: drain on da (A), gate on gb, ga stated", "?A BB BB AA"),
+    (3, "ga", "finger 4 at x 3.750 um: drain on db (B), gate on ga, gb stated", "AA ?B BB AA"),
+])
+def test_pair_finger_on_the_other_gate_misses(tmp_path, finger, net, line, pattern):
+    rc, out = check(tmp_path, regate={finger: net})
+    assert rc == 1 and f"pair1: pair: row 1: {line}" in out, out
+    assert f"row 1: pattern {pattern} found, AA BB BB AA stated" in out, out
+    assert out.count(" finger ") == 1, out
+
+
+@pytest.mark.parametrize("finger, net, line", [
+    (2, "s", "finger 3 at x 2.750 um: drain on da (A), gate on s, ga stated"),
+    (6, None, "finger 7 at x 6.750 um: drain on db (B), gate floating (its poly reaches no li), gb stated"),
+    (7, "", "finger 8 at x 7.750 um: drain on da (A), gate on an unnamed net, ga stated"),
+])
+def test_pair_finger_off_its_gate_net_misses(tmp_path, finger, net, line):
+    rc, out = check(tmp_path, regate={finger: net})
+    assert rc == 1 and f"pair1: pair: row 1: {line}" in out, out
+
+
+@pytest.mark.parametrize("net, line", [
+    ("gb", "row 1: finger 2 at x 1.750 um: drain on da (A), gate on gb, ga stated"),
+    ("ga", "row 2: finger 2 at x 1.750 um: drain on db (B), gate on ga, gb stated"),
+])
+def test_pair_finger_off_its_gate_net_in_either_row_misses(tmp_path, net, line):
+    # Finger 2 is A in row 1 and B in row 2: one net is wrong in exactly one row.
+    rc, out = check(tmp_path, rows=("D AA BB D", "D BB AA D"), regate={1: net},
+                    match_over=dict(rows=2, pattern=["AA BB", "BB AA"]))
+    assert rc == 1 and f"pair1: pair: {line}" in out and out.count(" finger ") == 1, out
+
+
+def test_every_finger_off_its_gate_net_is_named(tmp_path):
+    rc, out = check(tmp_path, regate={1: "gb", 8: None})
+    assert rc == 1, out
+    assert "row 1: finger 2 at x 1.750 um: drain on da (A), gate on gb, ga stated" in out, out
+    assert "row 1: finger 9 at x 8.750 um: drain on da (A), gate floating" in out, out
+    assert "row 1: pattern ?A BB BB A? found" in out, out
+    assert "half A has no gates" not in out, out
+
+
+# Fingers of the mirror row: D 0 and 17; B 1, 2, 7 to 10, 15, 16; R 3, 4, 13, 14; A 5, 6, 11, 12.
+
+@pytest.mark.parametrize("finger, net, line", [
+    (3, "gx", "finger 4 at x 3.750 um: drain on g (R), gate on gx, g stated"),
+    (12, "s", "finger 13 at x 12.750 um: drain on da (A), gate on s, g stated"),
+    (16, None, "finger 17 at x 16.750 um: drain on db (B), gate floating (its poly reaches no li), g stated"),
+])
+def test_mirror_finger_off_the_gate_net_misses(tmp_path, finger, net, line):
+    rc, out = mirror(tmp_path, regate={finger: net})
+    assert rc == 1 and f"mirror1: mirror: row 1: {line}" in out and out.count(" finger ") == 1, out
+
+
+def test_mirror_without_diode_checks_the_reference_gate(tmp_path):
+    nets = dict(rl.MIRROR_NETS, R=("g", "dr"))
+    rc, out = mirror(tmp_path, nets=nets, regate={13: "dr"},
+                     match_over=dict(devices={"R": "dr", "A": "da", "B": "db"}))
+    assert rc == 1, out
+    assert "mirror1: mirror: row 1: finger 14 at x 13.750 um: drain on dr (R), gate on dr, g stated" in out, out
+
+
 # resistor rows
 # RES_ROW: a dummy on vss, four units in series from n0 to n4, a dummy on vss.
 
@@ -491,6 +556,37 @@ def test_bad_match_keys(tmp_path, base, drop, over):
     assert rc == 2 and "error" in out, out
 
 
+@pytest.mark.parametrize("base, drop, over, line", [
+    ("pair", ("gates",), {}, "key gates is missing"),
+    ("pair", (), {"gates": "ga"}, "gates = 'ga' is not a dict"),
+    ("pair", (), {"gates": {"A": "ga"}}, "gates must name the gate nets of A and B"),
+    ("pair", (), {"gates": {"A": "ga", "C": "gb"}}, "gates must name the gate nets of A and B"),
+    ("pair", (), {"gates": {"A": "ga", "B": "gb", "C": "gc"}}, "gates must name the gate nets of A and B"),
+    ("pair", (), {"gates": {"A": "ga", "B": 2}}, "gates must name each gate net by a string"),
+    ("pair", (), {"gates": {"A": ["ga"], "B": "gb"}}, "gates must name each gate net by a string"),
+    ("pair", (), {"gates": {"A": "s", "B": "gb"}}, "gate net s is the common net"),
+    ("pair", (), {"gates": {"A": "ga", "B": "s"}}, "gate net s is the common net"),
+    ("pair", (), {"gates": {"A": "db", "B": "gb"}}, "gate net db is a drain net"),
+    ("pair", (), {"gates": {"A": "ga", "B": "da"}}, "gate net da is a drain net"),
+    ("pair", (), {"gates": {"A": "s", "B": "da"}}, "gate net s is the common net"),
+    ("pair", (), {"gates": {"A": "da", "B": "s"}}, "gate net da is a drain net"),
+    ("pair", (), {"gates": {"A": "ga", "B": "ga"}}, "gates of A and B are both ga"),
+    ("pair", (), {"gate": "ga"}, "key gate does not belong to kind pair"),
+    ("mirror", ("gate",), {}, "key gate is missing"),
+    ("mirror", (), {"gate": 1}, "gate = 1 is not a str"),
+    ("mirror", (), {"gate": {"R": "g"}}, "gate = {'R': 'g'} is not a str"),
+    ("mirror", (), {"gate": "s"}, "gate net s is the common net"),
+    ("mirror", (), {"gate": "da"}, "gate net da is a drain net"),
+    ("mirror", (), {"gates": {"A": "g", "B": "g"}}, "key gates does not belong to kind mirror"),
+    ("resistors", (), {"gate": "g"}, "key gate does not belong to kind resistors"),
+])
+def test_bad_gate_nets(tmp_path, base, drop, over, line):
+    m = rl.case(tmp_path)
+    rl.match(m, base, drop=drop, **over)
+    rc, out = run(tmp_path / "gds", m)
+    assert rc == 2 and f"pair1: error: {m}: group 1: {line}" in out, out
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_exit_2_wins_over_1(tmp_path, order):
     # A miss (exit 1) and a missing layout (exit 2), given in either order.
@@ -501,13 +597,18 @@ def test_exit_2_wins_over_1(tmp_path, order):
 
 # the real cells
 
-def test_real_cells_pass():
+@pytest.fixture(scope="module")
+def built():
     # make builds build/gds when it is missing or stale; a failed build fails the test.
     b = subprocess.run(["make", "-j3", "cells"], cwd=ROOT, capture_output=True, text=True)
     assert b.returncode == 0, b.stdout + b.stderr
+    return ROOT / "build" / "gds"
+
+
+def test_real_cells_pass(built):
     matches = sorted((ROOT / "cells").glob("*.match"))
     assert matches
-    rc, out = run(ROOT / "build" / "gds", *matches)
+    rc, out = run(built, *matches)
     assert rc == 0, out
     for m in matches:
         with open(m, "rb") as f:
@@ -515,11 +616,9 @@ def test_real_cells_pass():
                 assert f"{m.stem}: {g['name']}: ok (" in out, out
 
 
-def test_real_resistor_sizes_match_the_schematics():
+def test_real_resistor_sizes_match_the_schematics(built):
     # The rule's W and L of each resistor cell against the cell's hand-written schematic:
     # the model name gives W (sky130_fd_pr__res_xhigh_po_5p73 is 5.73 um), l= gives L.
-    b = subprocess.run(["make", "-j3", "cells"], cwd=ROOT, capture_output=True, text=True)
-    assert b.returncode == 0, b.stdout + b.stderr
     cells = sorted(p.stem for p in (ROOT / "cells").glob("res*.match"))
     assert cells
     for cell in cells:
@@ -528,7 +627,56 @@ def test_real_resistor_sizes_match_the_schematics():
                  re.findall(r"sky130_fd_pr__res_xhigh_po_(\d+p\d+)\s+l=([\d.]+)", spice)}
         assert len(sizes) == 1, (cell, sizes)
         (w, l), = sizes
-        rc, out = run(ROOT / "build" / "gds", ROOT / "cells" / f"{cell}.match")
+        rc, out = run(built, ROOT / "cells" / f"{cell}.match")
         got = re.search(r"ok \(.*W ([\d.]+) L ([\d.]+) um\)", out)
         assert rc == 0 and got, out
         assert (float(got[1]), float(got[2])) == pytest.approx((w, l), abs=1e-6), (cell, out)
+
+
+def test_real_gate_and_drain_nets_match_the_schematics():
+    # Each device line of the hand-written schematic, X<letter> drain gate source body model,
+    # against the .match: a pair's halves and gates, a mirror's devices and its one gate.
+    matches = sorted((ROOT / "cells").glob("dp_*.match")) + sorted((ROOT / "cells").glob("cm_*.match"))
+    assert matches
+    for m in matches:
+        with open(m, "rb") as f:
+            (g,) = tomllib.load(f)["group"]
+        lines = [l.split() for l in (ROOT / "cells" / f"{m.stem}.spice").read_text().splitlines()
+                 if l.startswith("X")]
+        drains = {l[0][1:]: l[1] for l in lines}
+        gates = {l[0][1:]: l[2] for l in lines}
+        if g["kind"] == "pair":
+            assert (drains, gates) == (g["halves"], g["gates"]), m
+        else:
+            assert drains == g["devices"] and set(gates.values()) == {g["gate"]}, m
+
+
+# gates cut between the diffusion and the gate rail
+# A run of 40 random layout mutations against make check-match (seed 61219) left these two
+# cuts of an A finger's gate poly uncaught. Boxes in um in the built cell's GDS.
+
+CUTS = [
+    ("dp_p2_w2l1", (6.74, 5.5, 7.74, 5.7), "row 2: finger 6 at x 7.240 um: drain on da (A), "
+     "gate floating (its poly reaches no li), ga stated"),
+    ("dp_p1_w4l1", (2.87, 4.1, 3.87, 4.3), "row 1: finger 3 at x 3.370 um: drain on da (A), "
+     "gate floating (its poly reaches no li), ga stated"),
+]
+
+
+@pytest.mark.parametrize("cell, box, line", CUTS)
+def test_uncut_cell_passes(built, cell, box, line):
+    rc, out = run(built, ROOT / "cells" / f"{cell}.match")
+    assert rc == 0 and f"{cell}: pair: ok (" in out, out
+
+
+@pytest.mark.parametrize("cell, box, line", CUTS)
+def test_cut_gate_misses(built, tmp_path, cell, box, line):
+    (tmp_path / "gds").mkdir()
+    assert cut_gate.cut(built / f"{cell}.gds", tmp_path / "gds" / f"{cell}.gds", cell, *box) > 0
+    rc, out = run(tmp_path / "gds", ROOT / "cells" / f"{cell}.match")
+    assert rc == 1 and f"{cell}: pair: {line}" in out and out.count(" finger ") == 1, out
+
+
+def test_cut_outside_the_poly_is_refused(built, tmp_path):
+    with pytest.raises(ValueError, match="no poly"):
+        cut_gate.cut(built / "dp_p1_w4l1.gds", tmp_path / "x.gds", "dp_p1_w4l1", 3.9, 4.1, 4.1, 4.3)

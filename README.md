@@ -55,8 +55,8 @@ Built files go to build/ only; GDS, extraction output and waveforms are never co
                     mirrors), res.tcl (resistor units and rows), draw.tcl (batch driver)
     cells/          primitive cells: NAME.tcl (layout script), NAME.spice (hand-written
                     schematic), NAME.match (matching intent read by the rule)
-    rules/match.py  the matching rule (KLayout Python): dummies, rings, patterns and
-                    centroids of pairs and mirrors, equal units and end dummies of resistor rows
+    rules/match.py  the matching rule (KLayout Python): dummies, rings, patterns, gate nets
+                    and centroids of pairs and mirrors, equal units and end dummies of resistor rows
     signoff/        frontend.toml (cells, own rows, faults), frontend.limits.toml (the locked
                     specification, copied byte for byte), pending (open items)
     tests/          lib/ (tcltest), rule/ (pytest), cases/ (inputs the tests draw),
