@@ -223,8 +223,8 @@ costs a user a retry.
    * - H5
      - The matching rule counted a finger whose gate was cut from its rail. 38 of 40 random layout mutations (seed 61219) were caught. The two survivors cut one A finger's gate in dp_p2_w2l1 and in dp_p1_w4l1
      - high
-     - GATEFIX
-     - GATETEST
+     - A finger's device is decided by its gate net as well as its drain. The .match names each half's gate net (gates for a pair, gate for a mirror), and a finger whose gate is on another net or floating is a finding that names it
+     - tests/rule/test_match.py: test_cut_gate_misses cuts each survivor's gate with tests/cases/cut_gate.py and both now exit 1 naming the finger, test_uncut_cell_passes, test_pair_finger_on_the_other_gate_misses, test_pair_finger_off_its_gate_net_misses, test_mirror_finger_off_the_gate_net_misses, test_bad_gate_nets, test_real_gate_and_drain_nets_match_the_schematics
      - 1
      - shown
    * - H6

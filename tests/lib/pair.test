@@ -55,3 +55,33 @@ test pair-centroid-off "{AA BB BB AA AA BB} with centroid off: drawn in order, A
     set devs [tlib::extract t_pcoff]
     list [dict get $r centroid] [tlib::order $devs] [tlib::offset $devs A B]
 } -result {off {{D A A B B B B A A A A B B D}} {A-B dx -0.5267 dy 0.0000 um}}
+
+# The rule passes the same pair where its .match says centroid = false and finds the
+# offset where it says true.
+proc rule_on {cell centroid} {
+    load $cell
+    gds write $cell.gds
+    set f [open $cell.match w]
+    puts $f "\[\[group\]\]
+kind = \"pair\"
+name = \"pair\"
+device = \"nfet\"
+halves = { A = \"da\", B = \"db\" }
+gates = { A = \"ga\", B = \"gb\" }
+common = \"s\"
+rows = 1
+pattern = \[\"AA BB BB AA AA BB\"\]
+dummies = 1
+ring = \"ptap\"
+centroid = $centroid"
+    close $f
+    set py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+    set rule [file join $::tlib_here .. .. rules match.py]
+    set code [catch {exec $py $rule --gds [pwd] $cell.match 2>@1} out]
+    set status [expr {$code ? [lindex $::errorCode 2] : 0}]
+    return [list $status [regexp {centroids of A and B differ by \(-0\.5267, 0\.0000\) um} $out]]
+}
+
+test pair-centroid-off-rule "the rule on {AA BB BB AA AA BB}: centroid = false exits 0, true exits 1 naming the offset" -body {
+    list [rule_on t_pcoff false] [rule_on t_pcoff true]
+} -result {{0 0} {1 1}}
