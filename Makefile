@@ -8,21 +8,38 @@ LIB := $(wildcard cirpave/*.tcl)
 
 CELLS := $(basename $(notdir $(wildcard cells/*.tcl)))
 CELL_GDS := $(CELLS:%=build/gds/%.gds)
+# a block is blocks/NAME/NAME.tcl
+BLOCKS := $(foreach d,$(wildcard blocks/*),$(if $(wildcard $(d)/$(notdir $(d)).tcl),$(notdir $(d))))
+BLOCK_GDS := $(BLOCKS:%=build/gds/%.gds)
 MATCH := $(wildcard cells/*.match blocks/*/*.match)
 
-.PHONY: all cells test test-lib test-rule check-match signoff clean
-all: cells
+# Both would write build/gds/NAME.gds.
+$(if $(filter $(CELLS),$(BLOCKS)),$(error cells and blocks share the names $(filter $(CELLS),$(BLOCKS))))
+
+.PHONY: all cells blocks test test-lib test-rule check-match signoff clean
+all: cells blocks
 
 cells: $(CELL_GDS)
+blocks: $(BLOCK_GDS)
 
-# one Magic run a cell
-build/gds/%.gds: cells/%.tcl $(LIB)
+# one Magic run a cell or block, the script named by $<
+define draw
 	@mkdir -p build/mag build/gds build/log
 	cd build/mag && CIRPAVE_SCRIPT=../../$< $(MAGIC) ../../cirpave/draw.tcl > ../log/$*.draw.log 2>&1 \
 		|| { tail -20 ../log/$*.draw.log; exit 1; }
 	@test -s $@ && test -s build/mag/$*.mag
+endef
 
-check-match: cells
+build/gds/%.gds: cells/%.tcl $(LIB)
+	$(draw)
+
+# A block draws the primitives it places in its own run, so its subcells are saved
+# with it.
+.SECONDEXPANSION:
+$(BLOCK_GDS): build/gds/%.gds: blocks/$$*/$$*.tcl $(LIB)
+	$(draw)
+
+check-match: cells blocks
 	$(PYTHON_EXE) rules/match.py --gds build/gds $(MATCH)
 
 test-lib:
@@ -37,7 +54,7 @@ signoff: cells
 	signoff run signoff/frontend.toml
 
 # every step runs, so one run shows all that fails
-test: cells
+test: cells blocks
 	@rc=0; for t in test-lib test-rule check-match signoff; do \
 		s=$$(date +%s); $(MAKE) --no-print-directory $$t || { rc=1; echo "step $$t FAILED"; }; \
 		echo "step $$t: $$(( $$(date +%s) - s )) s"; \

@@ -11,8 +11,10 @@ namespace eval cirpave {
     }
     # kit widths of res_xhigh_po
     variable reswidths {0.35 0.69 1.41 2.85 5.73}
-    # Magic draws a via as its cut plus the metal1 enclosure (0.26 um) and a via2 as
-    # its cut plus the metal2 enclosure (0.28 um), so those sizes stand here.
+    # Magic draws a via as its cut plus the metal1 enclosure (0.26 um), a via2 as its
+    # cut plus the metal2 enclosure (0.28 um) and a via3 as its cut plus the metal3
+    # enclosure (0.32 um), so those sizes stand here. An _end enclosure is needed on two
+    # opposite sides only. Areas are in um2.
     variable R
     array set R {
         co 0.17  co_sp 0.17  diff_co 0.06  gate_co 0.055
@@ -20,7 +22,10 @@ namespace eval cirpave {
         li_w 0.17 li_sp 0.17 li_co 0.08
         mcon 0.17 mcon_sp 0.19 m1_mcon 0.06 m1_w 0.14 m1_sp 0.14
         via 0.26 m1_via 0.0 m1_via_end 0.03 m2_w 0.14 m2_sp 0.14
+        m2_via 0.0 m2_via_end 0.03
         via2 0.28 m2_via2 0.0 m2_via2_end 0.045 m3_via2 0.025 m3_w 0.3 m3_sp 0.3
+        via3 0.32 m3_via3 0.0 m3_via3_end 0.03 m4_via3 0.005 m4_w 0.3 m4_sp 0.3
+        m1_area 0.083 m2_area 0.0676 m3_area 0.24 m4_area 0.24
         tap_w 0.41 diff_tap 0.38 well_diff 0.33 well_tap 0.33
     }
 }
@@ -171,6 +176,11 @@ proc cirpave::newcell {name} {
     select top cell
     erase *
     erase labels
+    # instances a block placed in an earlier run
+    box values -1000000 -1000000 1000000 1000000
+    select area
+    if {[llength [lindex [what -list] 2]]} { delete }
+    select clear
     variable bbox {}
     return $name
 }

@@ -6,9 +6,17 @@ if {[catch {
     # the cell is named after its script
     set name [file rootname [file tail $script]]
     source $script
+    if {[cellname list exists $name] eq "0"} { error "$script drew no cell $name" }
     load $name
     select top cell
-    writeall force $name
+    # the cell and every cell under it
+    set cells [list $name]
+    for {set i 0} {$i < [llength $cells]} {incr i} {
+        foreach c [cellname list children [lindex $cells $i]] {
+            if {$c ni $cells} { lappend cells $c }
+        }
+    }
+    writeall force {*}$cells
     # build/mag is the folder Magic runs in
     gds write [file join .. gds $name.gds]
 } err]} {

@@ -252,7 +252,11 @@ proc tlib::mag {cell} {
             lset labels end 7 $use
         }
     }
-    if {$unit eq ""} { error "$cell.mag has no magscale line" }
+    if {$unit eq ""} {
+        # Magic leaves the magscale line out when every coordinate is a whole lambda.
+        if {[lindex $lines 0] ne "magic"} { error "$cell.mag is not a Magic file" }
+        set unit 0.01
+    }
     return [dict create rects $rects labels $labels unit $unit]
 }
 
@@ -315,14 +319,21 @@ proc tlib::ringfill {m layers in out} {
 
 # Extract CELL as LVS sees it (style ngspice(), ext2spice in lvs mode) into CELL.spice
 # and return its device lines, each {name nets model params}, nets and params as
-# lists. The style is set back to ngspice(si) for tlib::extract.
-proc tlib::netlist {cell} {
+# lists. With flat 1 the devices of subcells are listed in CELL's subcircuit. The
+# style is set back to ngspice(si) for tlib::extract, and ext2spice to lvs mode.
+proc tlib::netlist {cell {flat 0}} {
     file delete -force $cell.ext $cell.spice
     load $cell
     magic::extract style ngspice()
     magic::extract all
     magic::ext2spice lvs
+    if {$flat} {
+        magic::ext2spice hierarchy off
+        magic::ext2spice subcircuit top on
+    }
     magic::ext2spice -o $cell.spice $cell
+    magic::ext2spice lvs
+    magic::ext2spice subcircuit top auto
     magic::extract style ngspice(si)
     variable style ngspice(si)
     if {![file exists $cell.spice]} { error "ext2spice wrote no $cell.spice" }

@@ -35,10 +35,11 @@ parameter with an error naming it and draws nothing.
 
 ## Commands
 
-    make          # draws every cell from its script: build/mag/*.mag, build/gds/*.gds
+    make          # draws every cell and block from its script: build/mag/*.mag, build/gds/*.gds
     make test     # library tests (tcltest in Magic), rule tests (pytest), the matching rule,
                   # then `signoff run signoff/frontend.toml` whole
     make cells        # the primitive cells only
+    make blocks       # the blocks only (blocks/NAME/NAME.tcl), each with its subcells
     make check-match  # the matching rule (rules/match.py) on every cell with a .match file
     make clean        # removes build/
 
@@ -60,9 +61,12 @@ Built files go to build/ only; GDS, extraction output and waveforms are never co
 
     cirpave/        the library: cirpave.tcl (units, grid, minimums), mos.tcl (finger rows),
                     guard.tcl (rings), pair.tcl (differential pairs), mirror.tcl (current
-                    mirrors), res.tcl (resistor units and rows), draw.tcl (batch driver)
+                    mirrors), res.tcl (resistor units and rows), block.tcl (placing,
+                    paths, vias and ports of blocks), draw.tcl (batch driver)
     cells/          primitive cells: NAME.tcl (layout script), NAME.spice (hand-written
                     schematic), NAME.match (matching intent read by the rule)
+    blocks/         one folder a block of the front end (none yet): NAME.tcl, NAME.spice,
+                    NAME.match
     rules/match.py  the matching rule (KLayout Python): dummies, rings, patterns, gate nets
                     and centroids of pairs and mirrors, equal units and end dummies of resistor rows
     signoff/        frontend.toml (cells, own rows, faults), frontend.limits.toml (the locked

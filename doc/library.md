@@ -1,7 +1,7 @@
 # cirpave commands
 
-Each command draws one Magic cell from layers in the sky130A technology and returns a
-dict of the cell's name, width, height and ports, with the SPICE subcircuit of its
+Each primitive command draws one Magic cell from layers in the sky130A technology and
+returns a dict of the cell's name, width, height and ports, with the SPICE subcircuit of its
 devices under `spice`. Lengths are in micrometres on the 5 nm grid. A bad parameter
 is refused with an error that names it as written, and nothing is drawn. A length off
 the grid is refused, since the hand-written schematic carries the written value.
@@ -158,6 +158,135 @@ A cell of one closed ring of tap diffusion with contacts, local interconnect and
 metal1, whose inner edge is the box `around`. `type` is ptap or ntap, `width` is
 0.41 um at least, and `net` names the port on the ring (vss for ptap and vdd for
 ntap by default). An ntap ring's n-well covers the ring and everything inside it.
+
+## Block assembly
+
+A block is a cell of placed primitive cells joined by metal paths, with its ports
+labelled on metal. Its script first draws each primitive it places with that
+primitive's command, then makes the block's cell with cirpave::newcell and works in
+it. cirpave::newcell empties the cell of paint, labels and instances, so the script can
+run again in one Magic session. The commands below draw into the cell being edited and
+make no cell of their own. A refused command draws nothing in that cell.
+
+    cirpave::resistor name blk_unit w 0.69 l 2 guard ptap
+    cirpave::newcell blk
+    set r1 [cirpave::place cell blk_unit name r1 at {0 0}]
+    set r2 [cirpave::place cell blk_unit name r2 at {3.47 0} orient rotated]
+    cirpave::connect from [cirpave::lookup $r1 b] to {4.705 1.97} layer m2
+    cirpave::via at {4.705 1.97} from m2 to m1
+    cirpave::port name in layer m1 box [lrange [cirpave::lookup $r1 a] 2 end]
+
+Here the second unit, turned by 180 degrees, stands 1 um right of the first. The path
+climbs from the first unit's b to metal2 and comes down on the second unit's a, whose
+centre is (4.705, 1.97).
+
+### cirpave::place
+
+place puts an instance of a drawn cell into the cell being edited, with the lower-left
+corner of the instance's bounding box at `at`. It returns the instance's port labels
+where they now lie in the block, one `{net layer x1 y1 x2 y2}` a label in port order,
+with the layer as Magic names it (metal1, metal2, ...). Labels that are not ports are
+left out. The bounding box stays at `at` in every orientation, so a cell of width w
+placed sideways at x still spans x to x + w.
+
+| parameter | default | meaning |
+|---|---|---|
+| cell | required | a cell drawn in this Magic run |
+| name | required | instance name, a letter or _ followed by letters, digits and _ |
+| at | required | x y of the lower-left corner |
+| orient | normal | normal, sideways, upsidedown or rotated |
+
+| orient | Magic command | the cell |
+|---|---|---|
+| normal | | as drawn |
+| sideways | sideways | mirrored left to right |
+| upsidedown | upsidedown | mirrored top to bottom |
+| rotated | upsidedown, then sideways | turned by 180 degrees |
+
+place refuses a cell that is not drawn or is empty, the cell being edited, and a name
+already used in that cell, whose second instance it removes again.
+
+`cirpave::lookup ports net` returns the one entry of the net in a list that place
+returned. It refuses a net that is missing or has more than one label.
+
+### Paths and vias
+
+cirpave::wire draws a path of horizontal and vertical segments through its points
+`{x1 y1 x2 y2 ...}`. Each segment is a rectangle of the path's width, centred on the
+segment, that runs on by half the width past both of its ends. Corners are therefore
+filled, and the path ends square beyond its end points. wire returns the rectangles.
+
+| parameter | default | meaning |
+|---|---|---|
+| layer | required | m1, m2, m3 or m4, or metal1 to metal4 |
+| points | required | two or more points |
+| width | the layer's least | on the 10 nm grid, so that the edges stay on the 5 nm grid |
+
+The least widths and areas are those of the kit's Magic rules.
+
+| layer | least width | least area |
+|---|---|---|
+| m1 | 0.14 um | 0.083 um2 |
+| m2 | 0.14 um | 0.0676 um2 |
+| m3 | 0.3 um | 0.24 um2 |
+| m4 | 0.3 um | 0.24 um2 |
+
+A path with a diagonal segment, a segment of no length, a point off the grid, an
+unknown layer or a width under the least is refused before anything is drawn.
+
+`cirpave::via at {x y} from m1 to m3` draws the cuts between two metals at a point,
+one cut a level, with a metal pad on each layer, and returns each pad's rectangle by
+layer. The cuts are Magic's contact types via, via2 and via3, drawn at the sizes the
+kit's Magic rules give them. A pad runs past a cut by the enclosure that the rules ask
+on two opposite sides, here the sides in x, and by the enclosure they ask all round.
+
+| cut | size | metal below | metal above |
+|---|---|---|---|
+| via, m1 to m2 | 0.26 um | m1 0.03 um in x | m2 0.03 um in x |
+| via2, m2 to m3 | 0.28 um | m2 0.045 um in x | m3 0.025 um all round |
+| via3, m3 to m4 | 0.32 um | m3 0.03 um in x | m4 0.005 um all round |
+
+Each pad alone meets its layer's least width and area, so a stack needs no path to be
+clean. The pads on m3 and m4 grow to squares of 0.49 um for their least area.
+
+`cirpave::connect from port to {x y} layer m2` draws an L path from the centre of a
+port's box to a point, with the via stack at the port where the port's layer differs
+from the path's. The port is an entry that place or cirpave::port returned. connect
+returns the path's points. It puts no via at the far end, where the block drops one
+with cirpave::via if the path meets a port on another layer.
+
+| parameter | default | meaning |
+|---|---|---|
+| from | required | `{net layer x1 y1 x2 y2}` |
+| to | required | x y of the far end |
+| layer | required | the path's metal |
+| width | the layer's least | as for wire |
+| first | horizontal | the leg drawn from the port, horizontal or vertical |
+
+### cirpave::port
+
+port paints a box in its metal and labels it as a port of the block, as the primitives
+label theirs with cirpave::pin, so the label always lies on metal. Ports are numbered
+in the order they are made, which is their order on the block's subcircuit line. port
+returns `{name layer x1 y1 x2 y2}` and refuses a second port of one name.
+
+| parameter | default | meaning |
+|---|---|---|
+| name | required | net name of letters, digits, _ and brackets |
+| layer | required | m1, m2, m3 or m4 |
+| box | required | x1 y1 x2 y2 |
+| class | inout | input, output, inout, bidirectional, tristate, feedthrough or default |
+| use | signal | signal, analog, digital, power, ground, clock or default |
+
+### Building blocks
+
+A block lives in blocks/NAME/ as NAME.tcl, with its schematic NAME.spice and its
+matching intent NAME.match beside it. `make` draws each block in one Magic run of
+cirpave/draw.tcl into build/mag/NAME.mag and build/gds/NAME.gds, and `make blocks`
+draws the blocks alone. The run saves the block and every cell under it in build/mag,
+and the GDS holds them all. make stops when a block and a cell of cells/ share a name.
+A block names the primitives it draws after itself, since a subcell named as a cell of
+cells/ would overwrite that cell's build/mag/NAME.mag.
 
 ## Cells
 
