@@ -13,6 +13,7 @@ namespace eval cirpave {
     variable reswidths {0.35 0.69 1.41 2.85 5.73}
     # Magic draws a via as its cut plus the metal1 enclosure (0.26 um) and a via2 as
     # its cut plus the metal2 enclosure (0.28 um), so those sizes stand here.
+    # mvdiff_sp is the MV diffusion spacing of the kit's Magic deck (diff/tap.15a).
     variable R
     array set R {
         co 0.17  co_sp 0.17  diff_co 0.06  gate_co 0.055
@@ -22,6 +23,7 @@ namespace eval cirpave {
         via 0.26 m1_via 0.0 m1_via_end 0.03 m2_w 0.14 m2_sp 0.14
         via2 0.28 m2_via2 0.0 m2_via2_end 0.045 m3_via2 0.025 m3_w 0.3 m3_sp 0.3
         tap_w 0.41 diff_tap 0.38 well_diff 0.33 well_tap 0.33
+        mvdiff_sp 0.30
     }
 }
 

@@ -179,17 +179,17 @@ proc cirpave::dummy_count {cmd k net} {
     return $k
 }
 
-# fingers and stripe nets of tokens
-proc cirpave::token_row {row k gates drains} {
+# fingers and stripe nets of tokens on one strip whose source is src
+proc cirpave::token_row {row k gates drains {src s}} {
     set f {}
-    set sd [list s]
-    for {set i 0} {$i < $k} {incr i} { lappend f {s dummy}; lappend sd s }
+    set sd [list $src]
+    for {set i 0} {$i < $k} {incr i} { lappend f [list $src dummy]; lappend sd $src }
     foreach t $row {
         set g [dict get $gates $t]
         lappend f [list $g dev] [list $g dev]
-        lappend sd [dict get $drains $t] s
+        lappend sd [dict get $drains $t] $src
     }
-    for {set i 0} {$i < $k} {incr i} { lappend f {s dummy}; lappend sd s }
+    for {set i 0} {$i < $k} {incr i} { lappend f [list $src dummy]; lappend sd $src }
     return [list $f $sd]
 }
 

@@ -181,10 +181,10 @@ costs a user a retry.
    * - P2
      - With R2's split source, A and B no longer share a source, so a row like AA BB cannot put both tokens on one source stripe
      - medium
-     - diffpair gets separate source nets for A and B, with a diffusion break or a dummy on each side where an A token meets a B token
-     - LVS of a split-source pair cell (not built yet)
+     - diffpair takes source split. Each run of one half's tokens has a diffusion strip of its own, 0.3 um (diff/tap.15a) from the next, with the stated dummies at both ends on that strip's source, and the ports are sa and sb. The matching rule takes sources = { A = "sa", B = "sb" } and checks each finger's source and the dummies at every strip end
+     - tests/lib/split.test reads finger order, nets, breaks and centroids back from Magic's extraction, runs Magic's full DRC and the refusals, and holds source common to the cells as drawn at commit 64cb9d2. The split cases of tests/rule/test_match.py. dps_n1_w4l1 and dps_p2_w4l1 pass drc, lvs and pex in ``signoff run signoff/frontend.toml --only drc,lvs,pex``
      - 1 (folder)
-     - open
+     - shown
    * - P3
      - The kit's generator takes 0.5 um as the least length of res_xhigh_po. Magic extracts l as the body plus 0.08 um into each head, so l 0.5 leaves a body of 0.34 um, under P+ poly.1a (0.35 um)
      - medium

@@ -10,7 +10,7 @@ GRID = 0.005   # um, the manufacturing grid: centroids and unit sizes must agree
 EPS = 1e-9     # absorbs float rounding of exact grid steps
 MOS = {"kind": str, "name": str, "device": str, "common": str, "rows": int,
        "pattern": list, "dummies": int, "ring": str, "centroid": bool}
-KINDS = {"pair": dict(MOS, halves=dict, gates=dict),
+KINDS = {"pair": dict(MOS, halves=dict, gates=dict, sources=dict),
          "mirror": dict(MOS, devices=dict, gate=str),
          "resistors": {"kind": str, "name": str, "units": int, "dummies": int,
                        "dummynet": str, "ring": str}}
@@ -54,10 +54,19 @@ def read_group(g, where):
     kind = g["kind"]
     if not isinstance(kind, str) or kind not in KINDS:
         raise InputError(f"{where}: kind {kind!r} is unknown (pair, mirror or resistors)")
-    keys = KINDS[kind]
+    keys = dict(KINDS[kind])
     for k in g:
         if k not in keys:
             raise InputError(f"{where}: key {k} does not belong to kind {kind}")
+
+    # a pair has one common source or split sources
+    if kind == "pair":
+        given = [k for k in ("common", "sources") if k in g]
+        if not given:
+            raise InputError(f"{where}: key common or sources is missing")
+        if len(given) == 2:
+            raise InputError(f"{where}: keys common and sources are both given (one of the two)")
+        keys.pop("sources" if given == ["common"] else "common")
     for k, t in keys.items():
         if k not in g:
             raise InputError(f"{where}: key {k} is missing")
@@ -88,9 +97,24 @@ def read_group(g, where):
                 len(k) == 1 and k.isupper() and k != "D" for k in devices):
             raise InputError(f"{where}: devices must name R and one or more outputs, "
                              "each by one capital letter other than D")
-    nets = list(devices.values()) + [g["common"]]
-    if not all(isinstance(n, str) for n in nets) or len(set(nets)) != len(nets):
-        raise InputError(f"{where}: each device needs a net of its own, none the common net")
+    sources = g.pop("sources", None)
+    if sources is None:
+        g["dummynets"] = [g["common"]]
+        nets = list(devices.values()) + [g["common"]]
+        if not all(isinstance(n, str) for n in nets) or len(set(nets)) != len(nets):
+            raise InputError(f"{where}: each device needs a net of its own, none the common net")
+    else:
+        if set(sources) != {"A", "B"}:
+            raise InputError(f"{where}: sources must name the source nets of A and B")
+        if not all(isinstance(n, str) for n in sources.values()):
+            raise InputError(f"{where}: sources must name each source net by a string")
+        if sources["A"] == sources["B"]:
+            raise InputError(f"{where}: sources of A and B are both {sources['A']}")
+        g["dummynets"] = list(sources.values())
+        nets = list(devices.values()) + g["dummynets"]
+        if not all(isinstance(n, str) for n in nets) or len(set(nets)) != len(nets):
+            raise InputError(f"{where}: each half needs a drain net of its own, none a source net")
+    g["sources"] = sources
     g["devices"] = devices
 
     # gate nets
@@ -109,8 +133,10 @@ def read_group(g, where):
         # a diode-connected reference has its drain on the gate net
         drains = set(devices.values()) - {devices["R"]}
     for n in gates.values():
-        if n == g["common"]:
+        if sources is None and n == g["common"]:
             raise InputError(f"{where}: gate net {n} is the common net")
+        if sources is not None and n in sources.values():
+            raise InputError(f"{where}: gate net {n} is a source net")
         if n in drains:
             raise InputError(f"{where}: gate net {n} is a drain net")
     g["gates"] = gates
@@ -222,10 +248,9 @@ def ring(g, box, taps):
 
 
 def drained(dev, g):
-    """The device whose drain net a finger's source or drain is on, D for a dummy, ? for none
-    or two."""
-    c = g["common"]
-    if dev["g"] == c and dev["s"] == c and dev["d"] == c:
+    """The device whose drain net a finger's source or drain is on, D for a dummy (gate,
+    source and drain on the common net or on one of the split sources), ? for none or two."""
+    if dev["g"] in g["dummynets"] and dev["s"] == dev["g"] and dev["d"] == dev["g"]:
         return "D"
     # By source and drain only: a diode-connected reference has its drain on the gate net.
     hit = [k for k, net in g["devices"].items() if net in (dev["s"], dev["d"])]
@@ -252,6 +277,21 @@ def wrong_gate(dev, g):
     return f"drain on {g['devices'][h]} ({h}), {found}, {g['gates'][h]} stated"
 
 
+def wrong_source(dev, g):
+    """What is wrong with a finger's source net where the halves have split sources, or None."""
+    h = drained(dev, g)
+    if g["sources"] is None or h not in g["sources"]:
+        return None
+    drain = g["devices"][h]
+    terminals = [dev["s"], dev["d"]]
+    terminals.remove(drain)
+    source = terminals[0]
+    if source == g["sources"][h]:
+        return None
+    found = f"source on {source}" if source else "source on an unnamed net"
+    return f"drain on {drain} ({h}), {found}, {g['sources'][h]} stated"
+
+
 def pairs(letters):
     return " ".join(letters[i:i + 2] for i in range(0, len(letters), 2)) or "(none)"
 
@@ -259,44 +299,55 @@ def pairs(letters):
 def check_mos(g, cell, verbose):
     tag = f"{cell['name']}: {g['name']}"
     out = []
-    nets = {g["common"], *g["devices"].values()}
+    nets = {*g["dummynets"], *g["devices"].values()}
     mine = [d for d in cell["devices"] if d["type"] == DEVICES[g["device"]]
             and (d["s"] in nets or d["d"] in nets)]
 
-    # rows bottom to top
+    # strips: diffusion polygons holding group gates
     diffs, dbu = cell["diffs"], cell["dbu"]
-    rows = {}
+    strips = {}
     for d in mine:
         pt = db.Point(round(d["x"] / dbu), round(d["y"] / dbu))
         for i, p in enumerate(diffs):
             if p.inside(pt):
-                rows.setdefault(i, []).append(d)
+                strips.setdefault(i, []).append(d)
                 break
-    order = sorted(rows, key=lambda i: (diffs[i].bbox().bottom, diffs[i].bbox().left))
-    if len(order) != g["rows"]:
-        out.append(f"{len(order)} row{plural(len(order))} of group gates, {g['rows']} stated")
 
-    # dummies, gate nets and pattern
+    # rows bottom to top: strips whose y spans overlap, each row's strips left to right
+    rows = []
+    for i in sorted(strips, key=lambda i: (diffs[i].bbox().bottom, diffs[i].bbox().left)):
+        b = diffs[i].bbox()
+        if rows and b.bottom < rows[-1][0]:
+            rows[-1] = (max(rows[-1][0], b.top), rows[-1][1] + [i])
+        else:
+            rows.append((b.top, [i]))
+    rows = [sorted(r, key=lambda i: diffs[i].bbox().left) for _, r in rows]
+    if len(rows) != g["rows"]:
+        out.append(f"{len(rows)} row{plural(len(rows))} of group gates, {g['rows']} stated")
+
+    # dummies at each strip's ends, gate and source nets, and pattern
     k = g["dummies"]
-    for n, i in enumerate(order, 1):
-        fingers = sorted(rows[i], key=lambda d: d["x"])
-        seq = "".join(letter(d, g) for d in fingers)
-        out += [f"row {n}: {line}" for line in ends(seq, k, "dummy gate")]
+    for n, row in enumerate(rows, 1):
+        for m, i in enumerate(row, 1):
+            seq = "".join(letter(d, g) for d in sorted(strips[i], key=lambda d: d["x"]))
+            where = f"row {n}" if len(row) == 1 else f"row {n} strip {m}"
+            out += [f"{where}: {line}" for line in ends(seq, k, "dummy gate")]
 
-        # fingers counted from the left end, dummies included
+        # fingers counted from the row's left end, dummies included
+        fingers = sorted((d for i in row for d in strips[i]), key=lambda d: d["x"])
         for j, d in enumerate(fingers, 1):
-            line = wrong_gate(d, g)
-            if line:
-                out.append(f"row {n}: finger {j} at x {d['x']:.3f} um: {line}")
+            for line in (wrong_gate(d, g), wrong_source(d, g)):
+                if line:
+                    out.append(f"row {n}: finger {j} at x {d['x']:.3f} um: {line}")
 
-        found = seq.replace("D", "")
+        found = "".join(letter(d, g) for d in fingers).replace("D", "")
         if n <= len(g["pattern"]):
             stated = g["pattern"][n - 1]
             if found != "".join(stated.split()):
                 out.append(f"row {n}: pattern {pairs(found)} found, {stated} stated")
 
     box = db.Box()
-    for i in order:
+    for i in strips:
         box += diffs[i].bbox()
     out += ring(g, box, cell["taps"])
 
@@ -326,7 +377,8 @@ def check_mos(g, cell, verbose):
         if g["centroid"] and not (abs(dx) < GRID - EPS and abs(dy) < GRID - EPS):
             out.append(f"centroids of {ref} and {h} differ by ({dx:.4f}, {dy:.4f}) um, "
                        f"one grid step {GRID} um or more")
-    return out, (f"rows {len(order)}, dummies {k}, ring {g['ring']}, "
+    split = "" if g["sources"] is None else f"strips {len(strips)}, "
+    return out, (f"rows {len(rows)}, {split}dummies {k}, ring {g['ring']}, "
                  f"centroid {', '.join(offsets) or '(none)'} um")
 
 

@@ -11,6 +11,9 @@ LAYERS = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 1
 
 # gate and drain net of each device letter
 PAIR_NETS = {"A": ("ga", "da"), "B": ("gb", "db")}
+# split sources: each half's source net, and a row of three strips
+SPLIT_SOURCES = {"A": "sa", "B": "sb"}
+SPLIT_ROW = "D AA D | D BB BB D | D AA D"
 MIRROR_NETS = {"R": ("g", "g"), "A": ("g", "da"), "B": ("g", "db"), "C": ("g", "dc")}
 MIRROR_ROW = "D BB RR AA BB BB AA RR BB D"
 
@@ -52,36 +55,49 @@ class Drawing:
         if net:
             self.shapes("met1_label").insert(db.Text(net, db.Trans(um(x), um(y))))
 
-    def row(self, y0, w, tokens, implant, shift, nets, regate):
+    def row(self, y0, w, tokens, implant, shift, nets, regate, sources=None, resource=None):
         """One row of fingers from x = 0, y = y0; shift maps a finger index to a gate offset in x (um),
         regate a finger index to its gate contact's net ("" unnamed, None no contact: floating).
-        Finger i is a gate 0.5 long centred at x = 0.75 + i, so its gate area is 0.5 * w.
-        Source/drain stripe j lies between x = j and x = j + 0.5. A token D is a dummy finger
-        (gate, source and drain on s), XX two fingers of device X sharing its drain, with s
-        on both outer stripes."""
-        gates, stripes = [], ["s"]
-        for t in tokens.split():
-            if t == "D":
-                gates.append("s")
-                stripes.append("s")
-            else:
-                assert len(t) == 2 and t[0] == t[1] and t[0] in nets, t
-                gate, drain = nets[t[0]]
-                gates += [gate, gate]
-                stripes += [drain, "s"]
-        n = len(gates)
-        self.box("diff", 0, y0, n + 0.5, y0 + w)
-        self.box(implant, 0, y0, n + 0.5, y0 + w)
-        for j, net in enumerate(stripes):
-            self.contact(net, j + 0.25, y0 + w / 2)
-        for i, net in enumerate(gates):
-            x = 0.75 + i + shift.get(i, 0.0)
-            # The gate contact stands 0.8 above the diffusion, clear of a ring drawn tight on it.
-            self.box("poly", x - 0.25, y0 - 0.2, x + 0.25, y0 + w + 1.0)
-            net = regate.get(i, net)
-            if net is not None:
-                self.contact(net, x, y0 + w + 0.8)
-        return db.Box(0, um(y0), um(n + 0.5), um(y0 + w))
+        Finger i of a strip starting at x = X is a gate 0.5 long centred at x = X + 0.75 + i, so
+        its gate area is 0.5 * w, and its source/drain stripe j lies between x = X + j and
+        X + j + 0.5. A token D is a dummy finger (gate, source and drain on the strip's source),
+        XX two fingers of device X sharing its drain, with the source on both outer stripes.
+        A token | breaks the diffusion: the next strip starts 1.0 beyond the end of the last.
+        A strip's source is s, or with sources the source of its first device, or
+        resource[strip index] where given. Finger indices count along the row."""
+        strips = [t.split() for t in tokens.split("|")]
+        x0, i, box = 0.0, 0, db.Box()
+        for m, strip in enumerate(strips):
+            src = "s"
+            if sources:
+                first = next(t for t in strip if t != "D")
+                src = sources[first[0]]
+            src = (resource or {}).get(m, src)
+            gates, stripes = [], [src]
+            for t in strip:
+                if t == "D":
+                    gates.append(src)
+                    stripes.append(src)
+                else:
+                    assert len(t) == 2 and t[0] == t[1] and t[0] in nets, t
+                    gate, drain = nets[t[0]]
+                    gates += [gate, gate]
+                    stripes += [drain, src]
+            n = len(gates)
+            box += self.box("diff", x0, y0, x0 + n + 0.5, y0 + w)
+            self.box(implant, x0, y0, x0 + n + 0.5, y0 + w)
+            for j, net in enumerate(stripes):
+                self.contact(net, x0 + j + 0.25, y0 + w / 2)
+            for f, net in enumerate(gates):
+                x = x0 + 0.75 + f + shift.get(i, 0.0)
+                # The gate contact stands 0.8 above the diffusion, clear of a ring drawn tight on it.
+                self.box("poly", x - 0.25, y0 - 0.2, x + 0.25, y0 + w + 1.0)
+                net = regate.get(i, net)
+                if net is not None:
+                    self.contact(net, x, y0 + w + 0.8)
+                i += 1
+            x0 += n + 1.5
+        return box
 
     def ring(self, kind, around, margin, gap):
         """A tap ring 0.41 wide whose inner edge stands margin from around; gap (um) cuts
@@ -116,16 +132,17 @@ class Drawing:
 
 
 def mos(path, top, rows=("D AA BB BB AA D",), nets=None, device="nfet", ring="ptap", w=2.0,
-        margin=1.0, gap=0.0, shift=None, regate=None, nwell=True):
+        margin=1.0, gap=0.0, shift=None, regate=None, nwell=True, sources=None, resource=None):
     """Fingers into the GDS file path with top cell top. rows: token strings bottom to top,
     or (tokens, w) for a row of its own width; each row starts 2.0 above the one below.
-    shift and regate apply to the same finger index in every row."""
+    shift, regate and resource apply to the same finger or strip index in every row."""
     d = Drawing(top)
     implant = "nsdm" if device == "nfet" else "psdm"
     y0, box = 0.0, db.Box()
     for r in rows:
         tokens, rw = (r, w) if isinstance(r, str) else r
-        box += d.row(y0, rw, tokens, implant, shift or {}, nets or PAIR_NETS, regate or {})
+        box += d.row(y0, rw, tokens, implant, shift or {}, nets or PAIR_NETS, regate or {},
+                     sources, resource)
         y0 += rw + 2.0
     outer = d.ring(ring, box, margin, gap) if ring != "none" else box
     if nwell and (device == "pfet" or ring == "ntap"):
@@ -156,6 +173,9 @@ MATCHES = {
     "pair": {"kind": "pair", "name": "pair", "device": "nfet", "halves": {"A": "da", "B": "db"},
              "gates": {"A": "ga", "B": "gb"}, "common": "s", "rows": 1, "pattern": ["AA BB BB AA"],
              "dummies": 1, "ring": "ptap", "centroid": True},
+    "split": {"kind": "pair", "name": "pair", "device": "nfet", "halves": {"A": "da", "B": "db"},
+              "gates": {"A": "ga", "B": "gb"}, "sources": SPLIT_SOURCES, "rows": 1,
+              "pattern": ["AA BB BB AA"], "dummies": 1, "ring": "ptap", "centroid": True},
     "mirror": {"kind": "mirror", "name": "mirror", "device": "nfet",
                "devices": {"R": "g", "A": "da", "B": "db"}, "gate": "g", "common": "s", "rows": 1,
                "pattern": ["BB RR AA BB BB AA RR BB"], "dummies": 1, "ring": "ptap",
@@ -195,5 +215,8 @@ def case(tmp_path, name="pair1", base="pair", match_over=None, **layout):
         if base == "mirror":
             layout.setdefault("rows", (MIRROR_ROW,))
             layout.setdefault("nets", MIRROR_NETS)
+        if base == "split":
+            layout.setdefault("rows", (SPLIT_ROW,))
+            layout.setdefault("sources", SPLIT_SOURCES)
         mos(gds, name, **layout)
     return match(tmp_path / f"{name}.match", base, **(match_over or {}))

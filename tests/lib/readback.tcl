@@ -64,11 +64,14 @@ proc tlib::devices {file} {
 }
 
 # A finger's letter: the first in NAMES (letter to drain net) with that net on its
-# source or drain, D for a dummy with gate, source and drain on s, else "?".
-proc tlib::kind {d {names {A da B db}}} {
+# source or drain, the letter in DUMMIES (letter to net) of a dummy with gate, source
+# and drain on that net, else "?".
+proc tlib::kind {d {names {A da B db}} {dummies {D s}}} {
     set sd [dict get $d sd]
     dict for {h net} $names { if {$net in $sd} { return $h } }
-    if {[dict get $d gate] eq "s" && [llength $sd] == 2 && [lsort -unique $sd] eq "s"} { return D }
+    dict for {h net} $dummies {
+        if {[dict get $d gate] eq $net && [llength $sd] == 2 && [lsort -unique $sd] eq $net} { return $h }
+    }
     return ?
 }
 
@@ -141,7 +144,7 @@ proc tlib::ends {devs} {
 proc tlib::centroid {devs h {names {A da B db}}} {
     set sx 0.0; set sy 0.0; set n 0
     foreach d $devs {
-        if {[kind $d $names] ne $h} { continue }
+        if {[kind $d $names {}] ne $h} { continue }
         set sx [expr {$sx + [dict get $d x] + [dict get $d l] / 2.0}]
         set sy [expr {$sy + [dict get $d y] + [dict get $d w] / 2.0}]
         incr n
@@ -161,20 +164,24 @@ proc tlib::offset {devs a b {names {A da B db}}} {
 }
 
 # Fingers whose nets, model, w, l or body differ from the intent: each letter of NAMES
-# on its drain net, gate GATES(letter) and source s; anything else a dummy on s.
-proc tlib::wiring {devs dev w l names gates} {
+# on its drain net, gate GATES(letter) and source SOURCES(letter) (s where SOURCES has
+# none); a dummy of DUMMIES (letter to net) wholly on its net; anything else a dummy
+# on the first net of DUMMIES.
+proc tlib::wiring {devs dev w l names gates {sources {}} {dummies {D s}}} {
     set model sky130_fd_pr__$dev
     set bulk [expr {[string match nfet* $dev] ? "vss" : "vdd"}]
     set bad {}
     foreach d $devs {
-        set k [kind $d $names]
+        set k [kind $d $names $dummies]
         set want [dict create model $model w $w l $l sub $bulk]
         if {[dict exists $names $k]} {
+            set src [expr {[dict exists $sources $k] ? [dict get $sources $k] : "s"}]
             dict set want gate [dict get $gates $k]
-            dict set want sd [lsort [list [dict get $names $k] s]]
+            dict set want sd [lsort [list [dict get $names $k] $src]]
         } else {
-            dict set want gate s
-            dict set want sd {s s}
+            set net [expr {[dict exists $dummies $k] ? [dict get $dummies $k] : [lindex $dummies 1]}]
+            dict set want gate $net
+            dict set want sd [list $net $net]
         }
         set got [dict create model [dict get $d model] w [format %g [dict get $d w]] \
             l [format %g [dict get $d l]] sub [dict get $d sub] gate [dict get $d gate] \

@@ -334,6 +334,125 @@ def test_mirror_without_diode_checks_the_reference_gate(tmp_path):
     assert "mirror1: mirror: row 1: finger 14 at x 13.750 um: drain on dr (R), gate on dr, g stated" in out, out
 
 
+# split sources
+# SPLIT_ROW is D AA D | D BB BB D | D AA D: strips of 4, 6 and 4 fingers starting at x 0,
+# 5.5 and 13.0, gates at X + 0.75 + f. A is fingers 2, 3, 12 and 13, B 6 to 9.
+
+def split(tmp_path, match_over=None, v=False, **layout):
+    return run(tmp_path / "gds", rl.case(tmp_path, "split1", "split", match_over, **layout), v=v)
+
+
+def test_clean_split_pair_passes(tmp_path):
+    rc, out = split(tmp_path)
+    assert rc == 0, out
+    assert "split1: pair: ok (rows 1, strips 3, dummies 1, ring ptap, centroid A-B=(0.000,0.000) um)" in out, out
+
+
+def test_clean_split_pfet_two_rows_pass(tmp_path):
+    rc, out = split(tmp_path, rows=("D D AA D D | D D BB D D", "D D BB D D | D D AA D D"), device="pfet",
+                    ring="ntap", match_over=dict(device="pfet", ring="ntap", rows=2, dummies=2,
+                                                 pattern=["AA BB", "BB AA"]))
+    assert rc == 0, out
+    assert "split1: pair: ok (rows 2, strips 4, dummies 2" in out, out
+
+
+@pytest.mark.parametrize("row, line", [
+    ("D AA | D BB BB D | D AA D", "row 1 strip 1: 0 dummy gates at the right end, 1 stated"),
+    ("D AA D | BB BB D | D AA D", "row 1 strip 2: 0 dummy gates at the left end, 1 stated"),
+    ("D AA D | D BB BB | D AA D", "row 1 strip 2: 0 dummy gates at the right end, 1 stated"),
+    ("D AA D | D BB BB D | AA D", "row 1 strip 3: 0 dummy gates at the left end, 1 stated"),
+    ("D AA D D | D BB BB D | D AA D", "row 1 strip 1: 2 dummy gates at the right end, 1 stated"),
+    ("D AA D | D BB D BB D | D AA D", "row 1 strip 2: 1 dummy gate inside the row"),
+])
+def test_split_dummies_at_each_strip_end(tmp_path, row, line):
+    rc, out = split(tmp_path, rows=(row,))
+    assert rc == 1 and f"split1: pair: {line}" in out, out
+    assert out.count("dummy gate") == 1, out
+
+
+@pytest.mark.parametrize("strip, lines", [
+    (0, ["finger 2 at x 1.750 um: drain on da (A), source on sb, sa stated",
+         "finger 3 at x 2.750 um: drain on da (A), source on sb, sa stated"]),
+    (1, ["finger 6 at x 7.250 um: drain on db (B), source on sa, sb stated",
+         "finger 9 at x 10.250 um: drain on db (B), source on sa, sb stated"]),
+])
+def test_split_finger_on_the_other_source_misses(tmp_path, strip, lines):
+    # The strip's stripes and dummies all sit on the other half's source.
+    rc, out = split(tmp_path, resource={strip: "sb" if strip == 0 else "sa"})
+    assert rc == 1, out
+    for line in lines:
+        assert f"split1: pair: row 1: {line}" in out, out
+    assert "dummy gate" not in out and "pattern" not in out, out
+
+
+def test_split_pair_on_one_strip_misses(tmp_path):
+    # No break: B's fingers share A's source stripes.
+    rc, out = split(tmp_path, rows=("D AA BB BB AA D",))
+    assert rc == 1, out
+    assert "row 1: finger 4 at x 3.750 um: drain on db (B), source on sa, sb stated" in out, out
+    assert out.count("source on sa, sb stated") == 4 and "source on sb" not in out, out
+
+
+def test_split_strip_on_a_third_net_misses(tmp_path):
+    # Strip 3's dummies on s3 are no dummies, and its A fingers have their source on s3.
+    rc, out = split(tmp_path, resource={2: "s3"})
+    assert rc == 1, out
+    assert out.count("drain on da (A), source on s3, sa stated") == 2, out
+    assert "split1: pair: row 1 strip 3: 0 dummy gates at the left end, 1 stated" in out, out
+
+
+def test_split_layout_with_a_common_match_misses(tmp_path):
+    # A dummy on sa or sb is no dummy where the .match states one common source s.
+    m = rl.case(tmp_path, "split1", "split")
+    rl.match(m, "split", drop=("sources",), common="s")
+    rc, out = run(tmp_path / "gds", m)
+    assert rc == 1 and "split1: pair: row 1 strip 1: 0 dummy gates at the left end, 1 stated" in out, out
+
+
+def test_common_layout_with_a_split_match_misses(tmp_path):
+    m = rl.case(tmp_path)
+    rl.match(m, "pair", drop=("common",), sources={"A": "sa", "B": "sb"})
+    rc, out = run(tmp_path / "gds", m)
+    assert rc == 1, out
+    assert out.count("drain on da (A), source on s, sa stated") == 4, out
+    assert out.count("drain on db (B), source on s, sb stated") == 4, out
+    assert "pair1: pair: row 1: 0 dummy gates at the left end, 1 stated" in out, out
+
+
+def test_split_centroids_by_hand(tmp_path):
+    # D AA D | D BB D: A's gates at 1.75 and 2.75, B's at 7.25 and 8.25 (the strip starts at 5.5).
+    rc, out = split(tmp_path, rows=("D AA D | D BB D",), match_over=dict(pattern=["AA BB"]))
+    assert rc == 1 and "centroids of A and B differ by (-5.5000, 0.0000) um" in out, out
+
+
+@pytest.mark.parametrize("drop, over, line", [
+    (("sources",), {}, "key common or sources is missing"),
+    ((), {"common": "s"}, "keys common and sources are both given (one of the two)"),
+    ((), {"sources": "sa"}, "sources = 'sa' is not a dict"),
+    ((), {"sources": {"A": "sa"}}, "sources must name the source nets of A and B"),
+    ((), {"sources": {"A": "sa", "C": "sb"}}, "sources must name the source nets of A and B"),
+    ((), {"sources": {"A": "sa", "B": "sb", "C": "sc"}}, "sources must name the source nets of A and B"),
+    ((), {"sources": {"A": "sa", "B": 2}}, "sources must name each source net by a string"),
+    ((), {"sources": {"A": "sa", "B": "sa"}}, "sources of A and B are both sa"),
+    ((), {"sources": {"A": "da", "B": "sb"}}, "each half needs a drain net of its own, none a source net"),
+    ((), {"sources": {"A": "sa", "B": "da"}}, "each half needs a drain net of its own, none a source net"),
+    ((), {"gates": {"A": "sb", "B": "gb"}}, "gate net sb is a source net"),
+    ((), {"gates": {"A": "ga", "B": "sa"}}, "gate net sa is a source net"),
+])
+def test_bad_split_sources(tmp_path, drop, over, line):
+    m = rl.case(tmp_path, "split1", "split")
+    rl.match(m, "split", drop=drop, **over)
+    rc, out = run(tmp_path / "gds", m)
+    assert rc == 2 and f"split1: error: {m}: group 1: {line}" in out, out
+
+
+def test_sources_on_a_mirror_is_an_input_error(tmp_path):
+    m = rl.case(tmp_path, "mirror1", "mirror")
+    rl.match(m, "mirror", sources={"A": "sa", "B": "sb"})
+    rc, out = run(tmp_path / "gds", m)
+    assert rc == 2 and "key sources does not belong to kind mirror" in out, out
+
+
 # resistor rows
 # RES_ROW: a dummy on vss, four units in series from n0 to n4, a dummy on vss.
 
@@ -635,9 +754,11 @@ def test_real_resistor_sizes_match_the_schematics(built):
 
 def test_real_gate_and_drain_nets_match_the_schematics():
     # Each device line of the hand-written schematic, X<letter> drain gate source body model,
-    # against the .match: a pair's halves and gates, a mirror's devices and its one gate.
-    matches = sorted((ROOT / "cells").glob("dp_*.match")) + sorted((ROOT / "cells").glob("cm_*.match"))
-    assert matches
+    # against the .match: a pair's halves, gates and common or split sources, a mirror's
+    # devices and its one gate.
+    matches = [m for pattern in ("dp_*.match", "dps_*.match", "cm_*.match")
+               for m in sorted((ROOT / "cells").glob(pattern))]
+    assert any(m.stem.startswith("dps_") for m in matches)
     for m in matches:
         with open(m, "rb") as f:
             (g,) = tomllib.load(f)["group"]
@@ -645,8 +766,10 @@ def test_real_gate_and_drain_nets_match_the_schematics():
                  if l.startswith("X")]
         drains = {l[0][1:]: l[1] for l in lines}
         gates = {l[0][1:]: l[2] for l in lines}
+        sources = {l[0][1:]: l[3] for l in lines}
         if g["kind"] == "pair":
             assert (drains, gates) == (g["halves"], g["gates"]), m
+            assert sources == g.get("sources", {h: g.get("common") for h in "AB"}), m
         else:
             assert drains == g["devices"] and set(gates.values()) == {g["gate"]}, m
 

@@ -10,7 +10,7 @@ guard ring and labelled ports. It is proved on the calibrated folding front end 
 inverse R-2R offset trim, foreground calibration, bandgap and reference ladder).
 
 This release holds the library's finger rows, guard rings, differential pairs,
-interdigitated current mirrors and res_xhigh_po units and rows, with fifteen primitive
+interdigitated current mirrors and res_xhigh_po units and rows, with seventeen primitive
 cells signed off in DRC, LVS and extraction, and the project's matching rule. The blocks
 of the front end are not built yet: `signoff/pending` lists every open row and every
 unbuilt part.
@@ -63,8 +63,9 @@ Built files go to build/ only; GDS, extraction output and waveforms are never co
                     mirrors), res.tcl (resistor units and rows), draw.tcl (batch driver)
     cells/          primitive cells: NAME.tcl (layout script), NAME.spice (hand-written
                     schematic), NAME.match (matching intent read by the rule)
-    rules/match.py  the matching rule (KLayout Python): dummies, rings, patterns, gate nets
-                    and centroids of pairs and mirrors, equal units and end dummies of resistor rows
+    rules/match.py  the matching rule (KLayout Python): dummies, rings, patterns, gate nets,
+                    split sources and centroids of pairs and mirrors, equal units and end
+                    dummies of resistor rows
     signoff/        frontend.toml (cells, own rows, faults), frontend.limits.toml (the locked
                     specification, copied byte for byte), pending (open items)
     tests/          lib/ (tcltest), rule/ (pytest), cases/ (inputs the tests draw),

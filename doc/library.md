@@ -8,6 +8,7 @@ the grid is refused, since the hand-written schematic carries the written value.
 
     package require cirpave
     cirpave::diffpair  name dp1 device nfet_g5v0d10v5 w 4 l 1 pattern {AA BB BB AA} dummies 1 guard ptap
+    cirpave::diffpair  name dps1 device nfet_g5v0d10v5 w 4 l 1 pattern {AA BB BB AA} dummies 1 source split
     cirpave::mirror    name cm1 device nfet_g5v0d10v5 w 4 l 2 ratio {1 1 2} pattern interdigit dummies 1 guard ptap
     cirpave::resistor  name r1 w 5.73 l 8 guard ptap
     cirpave::resrow    name row1 w 5.73 l 8 n 4 dummies 1 guard ptap
@@ -19,7 +20,8 @@ diffpair and mirror draw their devices as rows of fingers on one diffusion strip
 A token of the pattern is two fingers of one device that share a drain, so both row
 ends and every boundary between tokens are the common source s. The dummies at each
 row end have gate, source and drain on s. They carry no current, and LVS drops them
-as shorted devices. Each source and drain stripe reaches the metal2 rail of its net
+as shorted devices. A pair with split sources draws each row as several strips, as
+its section below describes. Each source and drain stripe reaches the metal2 rail of its net
 through its own via, so every stripe of a net sees the same wiring.
 Every row or column of contact cuts stands at one pitch on the grid, never under the
 cut's size plus its spacing, and the group is centred to the grid.
@@ -40,9 +42,11 @@ several groups rings them together. A PMOS group then still gets its n-well.
 | device | nfet_g5v0d10v5 | nfet_g5v0d10v5 or pfet_g5v0d10v5 |
 | w, l | required | finger width and gate length |
 | pattern | required | tokens AA and BB, rows bottom up, `/` between rows |
-| dummies | 1 | dummy fingers at each row end |
+| dummies | 1 | dummy fingers at each row end, or with split sources at each strip end |
+| dummynet | s | the net of the dummies, the shared source |
 | guard | ptap for NMOS, ntap for PMOS | or none |
 | centroid | on | off draws a pattern whose halves' centroids differ |
+| source | common | split gives A and B sources of their own |
 
 The halves must have equal token counts. Two rows with mirrored patterns, such as
 `{AA BB / BB AA}`, put the halves in common centroid in both directions. The
@@ -60,8 +64,37 @@ draws such a pattern for an interdigitated pair whose .match says
 |---|---|
 | da, db | drains of A and B |
 | ga, gb | gates of A and B |
-| s | common source |
+| s | common source (source common) |
+| sa, sb | sources of A and B (source split) |
 | vss or vdd | body, on the ring |
+
+A one-row pair has its drain and source ports on the metal2 rails and its gate ports
+on the metal1 gate rails. A two-row pair has them on metal3 straps beside the rows,
+A's on the left and B's on the right. The ring carries no metal above metal1, so a
+block's wires in metal2 and above cross it to reach every port.
+
+### Split source
+
+With `source split` the halves have their own sources sa and sb, which a block joins
+outside the cell, for instance through a resistor that trims the pair's offset. The
+same cell serves a cascode pair with its gates tied outside and a pair of source
+followers with their drains tied outside. Where an A token met a B token on one strip
+they would share a source stripe, so every run of adjacent tokens of one half is drawn
+on a diffusion strip of its own. Neighbouring strips stand 0.3 um apart, the spacing
+of MV diffusion (diff/tap.15a) in the kit's Magic deck.
+
+Each strip has `dummies` dummy fingers at both its ends, with gate, source and drain
+on that strip's source, so that every finger of either half sees the same neighbours.
+dummynet stays s, which here means each strip's own source.
+
+Four metal2 rails carry da, sa, sb and db at one pitch, A's two above the middle of the
+strips and B's two mirrored below, which makes 1.64 um the least w. The pattern
+`{AA BB BB AA}` at w 4 um and l 1 um makes a pair 21.35 um wide with split sources,
+against 15.01 um with a common source.
+
+The centroid check places each token where the strips put it, breaks included. One
+row `{AA BB BB AA AA BB}` at l 0.5 um with one dummy thus puts A's centroid 1.25 um
+left of B's with split sources, against 0.527 um with a common source.
 
 ## cirpave::mirror
 
@@ -174,6 +207,8 @@ The cells in cells/ are drawn by `make` and signed off in DRC, LVS and extractio
 | dp_p1_w2l0p5 | PMOS pair, one row ABBA |
 | dp_p1_w4l1 | PMOS pair, one row ABBA |
 | dp_p2_w2l1 | PMOS pair, two rows in common centroid, two dummies at each row end |
+| dps_n1_w4l1 | NMOS pair with split sources, one row ABBA, for the folder's trimmed pairs |
+| dps_p2_w4l1 | PMOS pair with split sources, two rows in common centroid, two dummies at each strip end |
 | cm_n12_w2l1 | NMOS mirror 1:2 |
 | cm_n112_w4l2 | NMOS mirror 1:1:2 |
 | cm_p11_w2l1 | PMOS mirror 1:1 |
