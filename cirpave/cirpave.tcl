@@ -14,7 +14,8 @@ namespace eval cirpave {
     # Magic draws a via as its cut plus the metal1 enclosure (0.26 um), a via2 as its
     # cut plus the metal2 enclosure (0.28 um) and a via3 as its cut plus the metal3
     # enclosure (0.32 um), so those sizes stand here. An _end enclosure is needed on two
-    # opposite sides only. Areas are in um2.
+    # opposite sides only. Areas are in um2. mvdiff_sp is the MV diffusion spacing
+    # (diff/tap.15a).
     variable R
     array set R {
         co 0.17  co_sp 0.17  diff_co 0.06  gate_co 0.055
@@ -27,6 +28,7 @@ namespace eval cirpave {
         via3 0.32 m3_via3 0.0 m3_via3_end 0.03 m4_via3 0.005 m4_w 0.3 m4_sp 0.3
         m1_area 0.083 m2_area 0.0676 m3_area 0.24 m4_area 0.24
         tap_w 0.41 diff_tap 0.38 well_diff 0.33 well_tap 0.33
+        mvdiff_sp 0.30
     }
 }
 
