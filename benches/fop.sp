@@ -1,0 +1,44 @@
+* folder operating point with the input at the middle tap
+.param vt1=1.3 vt2=1.95 vt3=2.6 rtap=20k ibias=10u iref=20u cload=100f
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Iib vdd ibias {ibias}
+
+* taps through the ladder's tap resistance
+Vt1 t1 0 {vt1}
+Vt2 t2 0 {vt2}
+Vt3 t3 0 {vt3}
+Rt1 t1 vr1 {rtap}
+Rt2 t2 vr2 {rtap}
+Rt3 t3 vr3 {rtap}
+
+* trim currents at code 128
+Ip1 vdd ip1 {iref/2}
+In1 vdd in1 {iref/2}
+Ip2 vdd ip2 {iref/2}
+In2 vdd in2 {iref/2}
+Ip3 vdd ip3 {iref/2}
+In3 vdd in3 {iref/2}
+
+Vin vin 0 dc {vt2}
+* Newton can leave for a false solution in which a floating res_xhigh_po body sees
+* tens of volts, where the kit's model turns its resistance negative. Starting values
+* at the split sources keep it on the true one.
+.nodeset v(ip1)={vt1-1} v(in1)={vt1-1} v(ip2)={vt2-1} v(in2)={vt2-1} v(ip3)={vt3-1} v(in3)={vt3-1}
+Cp outp 0 {cload}
+Cn outn 0 {cload}
+xdut vdd vss vin vr1 vr2 vr3 outp outn ibias ip1 in1 ip2 in2 ip3 in3 folder
+
+.control
+op
+* the folder's own current: the supply less the trim currents that the DAC will carry
+let idd = (-i(Vdd) - 6 * 10e-6) * 1e6
+echo "idd_ua = $&idd"
+let vbias = v(ibias)
+echo "ibias_v = $&vbias"
+let lowest = v(ip1)
+echo "source1_v = $&lowest"
+let outcm = (v(outp) + v(outn)) / 2
+echo "out_cm_v = $&outcm"
+.endc
+.end

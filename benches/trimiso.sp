@@ -1,0 +1,91 @@
+* folder trim isolation: each pair's trim over its full range, the shift of every crossing
+.param vt1=1.3 vt2=1.95 vt3=2.6 rtap=20k ibias=10u iref=20u cload=100f
+
+* The supply rises from zero and the run skips the operating point, and a ramp of
+* 10 mV/us stands in for .dc: both can land on a false solution in which a floating
+* res_xhigh_po body sees tens of volts, where the kit's model turns its resistance
+* negative. The ramp lags the ns time constants by nV.
+Vdd vdd 0 dc {vdd} pwl(0 0 2u {vdd})
+Vss vss 0 0
+Iib vdd ibias {ibias}
+
+* taps through the ladder's tap resistance
+Vt1 t1 0 {vt1}
+Vt2 t2 0 {vt2}
+Vt3 t3 0 {vt3}
+Rt1 t1 vr1 {rtap}
+Rt2 t2 vr2 {rtap}
+Rt3 t3 vr3 {rtap}
+
+* trim currents at code 128
+Ip1 vdd ip1 {iref/2}
+In1 vdd in1 {iref/2}
+Ip2 vdd ip2 {iref/2}
+In2 vdd in2 {iref/2}
+Ip3 vdd ip3 {iref/2}
+In3 vdd in3 {iref/2}
+
+Vin vin 0 dc 0.9 pwl(0 0.9 10u 0.9 220u 3.0)
+Cp outp 0 {cload}
+Cn outn 0 {cload}
+xdut vdd vss vin vr1 vr2 vr3 outp outn ibias ip1 in1 ip2 in2 ip3 in3 folder
+
+* shifts of a few uV are read, so Newton must settle well below them
+.option reltol=1e-6 vntol=1e-9 abstol=1e-14
+
+.control
+* each run opens a new plot: the crossings at code 128 stay in tran1
+set worst = 0
+
+* crossings at code 128
+tran 0.1u 220u 10u 0.1u uic
+let vod = v(outp) - v(outn)
+meas tran b1 find v(vin) when vod=0 cross=1
+meas tran b2 find v(vin) when vod=0 cross=2
+meas tran b3 find v(vin) when vod=0 cross=3
+echo "crossing1_v = $&b1"
+echo "crossing2_v = $&b2"
+echo "crossing3_v = $&b3"
+
+foreach pair 1 2 3
+  foreach side 1 2
+    * side 1 all of the trim current into ip, side 2 all into in
+    let ipv = 20e-6 * (2 - $side)
+    let inv = 20e-6 * ($side - 1)
+    alter Ip$pair dc = $&ipv
+    alter In$pair dc = $&inv
+    tran 0.1u 220u 10u 0.1u uic
+    let vod = v(outp) - v(outn)
+    meas tran c1 find v(vin) when vod=0 cross=1
+    meas tran c2 find v(vin) when vod=0 cross=2
+    meas tran c3 find v(vin) when vod=0 cross=3
+    let s1 = (c1 - tran1.b1) * 1000
+    let s2 = (c2 - tran1.b2) * 1000
+    let s3 = (c3 - tran1.b3) * 1000
+    foreach other 1 2 3
+      let so = s1
+      if $other = 2
+        let so = s2
+      end
+      if $other = 3
+        let so = s3
+      end
+      if $other = $pair
+        set own$side = $&so
+      else
+        let s = abs(so)
+        echo "shift $pair $other $side $&s"
+        if s > $worst
+          set worst = $&s
+        end
+      end
+    end
+  end
+  alter Ip$pair dc = 10e-6
+  alter In$pair dc = 10e-6
+  let range = $own1 - $own2
+  echo "own_range_mv_$pair = $&range"
+end
+echo "other_shift_mv = $worst"
+.endc
+.end
