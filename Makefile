@@ -16,7 +16,7 @@ MATCH := $(wildcard cells/*.match blocks/*/*.match)
 # Both would write build/gds/NAME.gds.
 $(if $(filter $(CELLS),$(BLOCKS)),$(error cells and blocks share the names $(filter $(CELLS),$(BLOCKS))))
 
-.PHONY: all cells blocks test test-lib test-rule check-match signoff clean
+.PHONY: all cells blocks test test-lib test-rule test-bench check-match signoff clean
 all: cells blocks
 
 cells: $(CELL_GDS)
@@ -50,12 +50,15 @@ test-lib:
 test-rule:
 	$(PYTHON_EXE) -m pytest -q tests/rule
 
+test-bench:
+	$(PYTHON_EXE) -m pytest -q tests/bench
+
 signoff: cells
 	signoff run signoff/frontend.toml
 
 # every step runs, so one run shows all that fails
 test: cells blocks
-	@rc=0; for t in test-lib test-rule check-match signoff; do \
+	@rc=0; for t in test-lib test-rule test-bench check-match signoff; do \
 		s=$$(date +%s); $(MAKE) --no-print-directory $$t || { rc=1; echo "step $$t FAILED"; }; \
 		echo "step $$t: $$(( $$(date +%s) - s )) s"; \
 	done; exit $$rc

@@ -3,24 +3,7 @@
 * The supply rises from zero and the run skips the operating point, which can land on
 * the same false solution.
 Vdd vdd 0 dc {vdd} pwl(0 0 2u {vdd})
-Vss vss 0 0
-Iib vdd ibias {ibias}
-
-* taps through the ladder's tap resistance
-Vt1 t1 0 {vt1}
-Vt2 t2 0 {vt2}
-Vt3 t3 0 {vt3}
-Rt1 t1 vr1 {rtap}
-Rt2 t2 vr2 {rtap}
-Rt3 t3 vr3 {rtap}
-
-* trim currents at code 128
-Ip1 vdd ip1 {iref/2}
-In1 vdd in1 {iref/2}
-Ip2 vdd ip2 {iref/2}
-In2 vdd in2 {iref/2}
-Ip3 vdd ip3 {iref/2}
-In3 vdd in3 {iref/2}
+.include $ROOT/benches/folder_bias.inc
 
 * A ramp of 10 mV/us stands in for .dc. At a few .dc points Newton leaves for a false
 * solution in which a floating res_xhigh_po body sees tens of volts, where the kit's
@@ -34,11 +17,16 @@ xdut vdd vss vin vr1 vr2 vr3 outp outn ibias ip1 in1 ip2 in2 ip3 in3 folder
 tran 0.1u 220u 10u 0.1u uic
 let vod = v(outp) - v(outn)
 
-* sign changes, a zero counting as positive
+* Sign changes beyond a 1 uV dead band, counted between neighbours and across one or
+* two samples inside the band, so that solver noise at a touch of zero adds none.
 let n = length(vod)
-let up = vod ge 0
-let flips = abs(up[1,n-1] - up[0,n-2])
-let crossings = mean(flips) * (n - 1)
+let pos = vod gt 1e-6
+let neg = vod lt -1e-6
+let band = 1 - pos - neg
+let strict = pos[0,n-2] * neg[1,n-1] + neg[0,n-2] * pos[1,n-1]
+let across1 = band[1,n-2] * (pos[0,n-3] * neg[2,n-1] + neg[0,n-3] * pos[2,n-1])
+let across2 = band[1,n-3] * band[2,n-2] * (pos[0,n-4] * neg[3,n-1] + neg[0,n-4] * pos[3,n-1])
+let crossings = mean(strict) * (n - 1) + mean(across1) * (n - 2) + mean(across2) * (n - 3)
 echo "crossings = $&crossings"
 
 * gain at each crossing, dvod/dvin over the ramp

@@ -1,24 +1,7 @@
 * folder operating point with the input at the middle tap
 .param vt1=1.3 vt2=1.95 vt3=2.6 rtap=20k ibias=10u iref=20u cload=100f
 Vdd vdd 0 {vdd}
-Vss vss 0 0
-Iib vdd ibias {ibias}
-
-* taps through the ladder's tap resistance
-Vt1 t1 0 {vt1}
-Vt2 t2 0 {vt2}
-Vt3 t3 0 {vt3}
-Rt1 t1 vr1 {rtap}
-Rt2 t2 vr2 {rtap}
-Rt3 t3 vr3 {rtap}
-
-* trim currents at code 128
-Ip1 vdd ip1 {iref/2}
-In1 vdd in1 {iref/2}
-Ip2 vdd ip2 {iref/2}
-In2 vdd in2 {iref/2}
-Ip3 vdd ip3 {iref/2}
-In3 vdd in3 {iref/2}
+.include $ROOT/benches/folder_bias.inc
 
 Vin vin 0 dc {vt2}
 * Newton can leave for a false solution in which a floating res_xhigh_po body sees

@@ -6,24 +6,7 @@
 * res_xhigh_po body sees tens of volts, where the kit's model turns its resistance
 * negative. The ramp lags the ns time constants by nV.
 Vdd vdd 0 dc {vdd} pwl(0 0 2u {vdd})
-Vss vss 0 0
-Iib vdd ibias {ibias}
-
-* taps through the ladder's tap resistance
-Vt1 t1 0 {vt1}
-Vt2 t2 0 {vt2}
-Vt3 t3 0 {vt3}
-Rt1 t1 vr1 {rtap}
-Rt2 t2 vr2 {rtap}
-Rt3 t3 vr3 {rtap}
-
-* trim currents at code 128
-Ip1 vdd ip1 {iref/2}
-In1 vdd in1 {iref/2}
-Ip2 vdd ip2 {iref/2}
-In2 vdd in2 {iref/2}
-Ip3 vdd ip3 {iref/2}
-In3 vdd in3 {iref/2}
+.include $ROOT/benches/folder_bias.inc
 
 Vin vin 0 dc 0.9 pwl(0 0.9 10u 0.9 220u 3.0)
 Cp outp 0 {cload}
@@ -40,6 +23,11 @@ set worst = 0
 * crossings at code 128
 tran 0.1u 220u 10u 0.1u uic
 let vod = v(outp) - v(outn)
+
+* A crossing not found reads as 1 kV here and 3 kV below, so its shift fails the row.
+let b1 = 1e3
+let b2 = 1e3
+let b3 = 1e3
 meas tran b1 find v(vin) when vod=0 cross=1
 meas tran b2 find v(vin) when vod=0 cross=2
 meas tran b3 find v(vin) when vod=0 cross=3
@@ -56,6 +44,9 @@ foreach pair 1 2 3
     alter In$pair dc = $&inv
     tran 0.1u 220u 10u 0.1u uic
     let vod = v(outp) - v(outn)
+    let c1 = 3e3
+    let c2 = 3e3
+    let c3 = 3e3
     meas tran c1 find v(vin) when vod=0 cross=1
     meas tran c2 find v(vin) when vod=0 cross=2
     meas tran c3 find v(vin) when vod=0 cross=3
