@@ -192,6 +192,13 @@ costs a user a retry.
      - tests/lib/res.test: res-lmin-drc finds no error in Magic's full rules at l 0.51, and res-refuse-l-short refuses l 0.5
      - 1
      - shown
+   * - P4
+     - The folder's .dc sweeps and operating points land on false solutions. The kit's res_xhigh_po body takes R (1.1228 - 0.1228 sqrt(1 + (0.26 V)^2)), which turns negative above about 20 V across a body, and Newton in ngspice's hs compatibility mode, which signoff runs, reaches such points from the floating split sources. A .dc sweep of the input at tt read 66 sign changes where there are 3
+     - high
+     - The fold and trimiso benches raise the supply from zero with uic and ramp the input at 10 mV/us in place of .dc. The ac and fop benches start Newton with nodesets at the split sources. The trimiso bench reads a crossing it cannot find as 1 kV, and the ac bench a missing -3 dB point as 0, so that a false run fails its row
+     - ``signoff sim signoff/frontend.toml fold --schematic`` reads 3 crossings at every corner. tests/bench/test_benches.py checks the benches' arithmetic on stand-in folders
+     - 1 (folder)
+     - shown
    * - H1
      - spread snapped each cut's centre on its own, so neighbours landed 0.355 um apart where the pitch is 0.36: a 0.535 um span gave mcon centres 0.17 and 0.525, a gap of 0.185 um. ``diffpair w 1.185 l 0.5 pattern {AA BB BB AA}`` was accepted and failed signoff drc on its ring's side columns (ct.2, mcon.2)
      - high
