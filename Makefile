@@ -1,6 +1,8 @@
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
+IVERILOG ?= iverilog
+VVP ?= vvp
 export PDK_ROOT PYTHON_EXE
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
@@ -12,12 +14,14 @@ CELL_GDS := $(CELLS:%=build/gds/%.gds)
 BLOCKS := $(foreach d,$(wildcard blocks/*),$(if $(wildcard $(d)/$(notdir $(d)).tcl),$(notdir $(d))))
 BLOCK_GDS := $(BLOCKS:%=build/gds/%.gds)
 MATCH := $(wildcard cells/*.match blocks/*/*.match)
+RTL := $(basename $(notdir $(wildcard rtl/*.v)))
+RTL_SO := $(RTL:%=build/rtl/%.so)
 
 # Both would write build/gds/NAME.gds.
 $(if $(filter $(CELLS),$(BLOCKS)),$(error cells and blocks share the names $(filter $(CELLS),$(BLOCKS))))
 
-.PHONY: all cells blocks test test-lib test-rule check-match signoff clean
-all: cells blocks
+.PHONY: all cells blocks rtl test test-lib test-rule test-rtl check-match signoff clean
+all: cells blocks rtl
 
 cells: $(CELL_GDS)
 blocks: $(BLOCK_GDS)
@@ -39,6 +43,16 @@ build/gds/%.gds: cells/%.tcl $(LIB)
 $(BLOCK_GDS): build/gds/%.gds: blocks/$$*/$$*.tcl $(LIB)
 	$(draw)
 
+# The d_cosim library of each module, built by ngspice's vlnggen (Verilator). vlnggen
+# exits 0 when Verilator fails, so the old library is removed first and looked for after.
+rtl: $(RTL_SO)
+
+build/rtl/%.so: rtl/%.v
+	@mkdir -p build/rtl build/log
+	rm -f $@
+	cd build/rtl && ngspice -b vlnggen ../../$< > ../log/$*.vlnggen.log 2>&1
+	@test -s $@ || { tail -20 build/log/$*.vlnggen.log; exit 1; }
+
 check-match: cells blocks
 	$(PYTHON_EXE) rules/match.py --gds build/gds $(MATCH)
 
@@ -50,12 +64,21 @@ test-lib:
 test-rule:
 	$(PYTHON_EXE) -m pytest -q tests/rule
 
-signoff: cells
+# the stand-in's bench in Icarus Verilog; a bench that stops before its last line fails
+test-rtl:
+	@mkdir -p build/rtl build/log
+	$(IVERILOG) -g2005 -Wall -Wno-sensitivity-entire-array -o build/rtl/cal_probe_tb.vvp \
+		tests/rtl/cal_probe_tb.v rtl/cal_probe.v
+	$(VVP) -n build/rtl/cal_probe_tb.vvp > build/log/test-rtl.log 2>&1; rc=$$?; \
+		grep -v '^ok' build/log/test-rtl.log; \
+		test $$rc -eq 0 && grep -q '^cases [1-9][0-9]* failed 0$$' build/log/test-rtl.log
+
+signoff: cells rtl
 	signoff run signoff/frontend.toml
 
 # every step runs, so one run shows all that fails
-test: cells blocks
-	@rc=0; for t in test-lib test-rule check-match signoff; do \
+test: cells blocks rtl
+	@rc=0; for t in test-lib test-rule test-rtl check-match signoff; do \
 		s=$$(date +%s); $(MAKE) --no-print-directory $$t || { rc=1; echo "step $$t FAILED"; }; \
 		echo "step $$t: $$(( $$(date +%s) - s )) s"; \
 	done; exit $$rc

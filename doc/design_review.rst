@@ -49,7 +49,7 @@ costs a user a retry.
      - A calibration run costs 30 to 80 s: the kit loads in 6 to 11 s a run and a frontend-sized netlist costs about 14 ms a time point
      - medium
      - At most 1,500 time points a run, decisions taken on one settled state
-     - d_cosim stand-in on the extracted folder (not built yet)
+     - benches/calprobe.sp runs the stand-in rtl/cal_probe.v through d_cosim on the folder's schematic and prints its CPU seconds and time points (doc/calibration-cost.md). The run on the extracted folder waits for its layout
      - 1 (folder), 4
      - open
    * - D5
@@ -192,6 +192,13 @@ costs a user a retry.
      - tests/lib/res.test: res-lmin-drc finds no error in Magic's full rules at l 0.51, and res-refuse-l-short refuses l 0.5
      - 1
      - shown
+   * - P4
+     - The plan holds a calibration run to 750 points, about 10 a decision, and counts 6 to 11 s a run to load the kit. The probe takes 63.7 points a decision when each decision follows a tap switch and 23.5 after a code step alone, and the load measured with signoff's decks is under 0.7 s
+     - medium
+     - The cap stays at 750 points, worked from the measured load (doc/calibration-cost.md). The calibration bench needs fewer switched states or a cheaper switch, or the frontend a cost under 4.6 ms a point
+     - ``signoff sim signoff/frontend.toml calprobe --schematic --corner tt``. The calibration bench and the frontend are not built
+     - 4
+     - open
    * - H1
      - spread snapped each cut's centre on its own, so neighbours landed 0.355 um apart where the pitch is 0.36: a 0.535 um span gave mcon centres 0.17 and 0.525, a gap of 0.185 um. ``diffpair w 1.185 l 0.5 pattern {AA BB BB AA}`` was accepted and failed signoff drc on its ring's side columns (ct.2, mcon.2)
      - high

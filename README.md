@@ -35,11 +35,14 @@ parameter with an error naming it and draws nothing.
 
 ## Commands
 
-    make          # draws every cell and block from its script: build/mag/*.mag, build/gds/*.gds
-    make test     # library tests (tcltest in Magic), rule tests (pytest), the matching rule,
-                  # then `signoff run signoff/frontend.toml` whole
+    make          # draws every cell and block from its script: build/mag/*.mag, build/gds/*.gds,
+                  # and builds each rtl/ module for d_cosim: build/rtl/*.so
+    make test     # library tests (tcltest in Magic), rule tests (pytest), the stand-in's Icarus
+                  # Verilog bench, the matching rule, then `signoff run signoff/frontend.toml` whole
     make cells        # the primitive cells only
     make blocks       # the blocks only (blocks/NAME/NAME.tcl), each with its subcells
+    make rtl          # each rtl/NAME.v as build/rtl/NAME.so, through ngspice's vlnggen (Verilator)
+    make test-rtl     # the Icarus Verilog bench of rtl/cal_probe.v (tests/rtl)
     make check-match  # the matching rule (rules/match.py) on every cell with a .match file
     make clean        # removes build/
 
@@ -47,9 +50,9 @@ Built files go to build/ only; GDS, extraction output and waveforms are never co
 
 ## What the machine must have
 
-- Magic 8.3 with the sky130A technology, netgen, ngspice with XSPICE, KLayout's Python
-  (`$PYTHON_EXE`, with the klayout module), Verilator, and the sky130A kit under
-  `$PDK_ROOT` (default /opt/pdk).
+- Magic 8.3 with the sky130A technology, netgen, ngspice with XSPICE and its vlnggen
+  script, KLayout's Python (`$PYTHON_EXE`, with the klayout module), Verilator, Icarus
+  Verilog, and the sky130A kit under `$PDK_ROOT` (default /opt/pdk).
 - `signoff`, the sign-off command: it runs DRC (the kit's KLayout deck and Magic's full
   rules), LVS (Magic extraction and netgen), extraction, the specification's rows on
   the extracted netlists, and the planted faults. Its last line is the verdict: only
@@ -66,15 +69,19 @@ Built files go to build/ only; GDS, extraction output and waveforms are never co
     cells/          primitive cells: NAME.tcl (layout script), NAME.spice (hand-written
                     schematic), NAME.match (matching intent read by the rule)
     blocks/         one folder a block of the front end: NAME.tcl, NAME.spice, NAME.match
+    rtl/            Verilog run in ngspice through d_cosim: cal_probe.v, the stand-in of the
+                    calibration cost probe
+    benches/        ngspice decks of the specification's and the project's benches
     rules/match.py  the matching rule (KLayout Python): dummies, rings, patterns, gate nets,
                     split sources and centroids of pairs and mirrors, equal units and end
                     dummies of resistor rows
     signoff/        frontend.toml (cells, own rows, faults), frontend.limits.toml (the locked
                     specification, copied byte for byte), pending (open items)
-    tests/          lib/ (tcltest), rule/ (pytest), cases/ (inputs the tests draw),
-                    faults/ (deliberate test bugs as patches)
+    tests/          lib/ (tcltest), rule/ (pytest), rtl/ (Icarus Verilog), cases/ (inputs the
+                    tests draw), faults/ (deliberate test bugs as patches)
     doc/            library.md (commands), design_review.rst (design review findings and the
-                    tests that show them), build-time.md
+                    tests that show them), build-time.md, calibration-cost.md (the cost probe
+                    and the point cap of the calibration bench)
 
 The locked files are copied with `rsync -rl --exclude pending ../shared/lock/ .` whenever
 the lock changes; `signoff run` compares the copy with the lock.
