@@ -145,7 +145,7 @@ The probe's calibration part does not fit that cap. Startup and 60 decisions tak
 3,980 points (the search is left out, since the calibration bench finds the crossings
 by .dc). At 14 ms a point that is 56.4 s a run, or 58.8 minutes for 125 runs on 2
 cores. Within 750 points the 60 decisions can take at most 9.8 points each after a
-startup like the probe's. A tap switch is what costs the probe's decisions 63.7 points
-against 23.5 for a code step, so the calibration bench needs fewer switched states or
-a cheaper switch. At 3,980 points a run the budget holds if the frontend costs at most
+startup like the probe's. The tap switch makes a calibration decision cost nearly three
+times a code step, so the calibration bench needs fewer switched states or a cheaper
+switch. At 3,980 points a run the budget holds if the frontend costs at most
 4.6 ms a point, which the first run on the extracted frontend will show.
