@@ -42,7 +42,8 @@ $(BLOCK_GDS): build/gds/%.gds: blocks/$$*/$$*.tcl $(LIB)
 check-match: cells blocks
 	$(PYTHON_EXE) rules/match.py --gds build/gds $(MATCH)
 
-test-lib:
+# tests/lib/folder.test reads the built block
+test-lib: blocks
 	@mkdir -p build/tcltest build/log
 	cd build/tcltest && $(MAGIC) ../../tests/lib/all.tcl 2>&1 | tee ../log/tcltest.log | grep -E '^(all\.tcl|==== |---- |Test file error)' ; \
 		grep -q '^all.tcl:.*Failed\s\+0' ../log/tcltest.log

@@ -316,3 +316,20 @@ proc cirpave::port {args} {
     pin $name $layer {*}$box $class $use
     return [list $name metal[string index $layer 1] {*}$box]
 }
+
+# A name on a net of the block that is no port, painted in its metal as a port is, so
+# that a check reading the layout finds the net by that name.
+proc cirpave::netlabel {args} {
+    set p [options netlabel [dict create name -required- layer -required- box -required-] $args]
+    set name [dict get $p name]
+    if {![regexp {^[A-Za-z_][][A-Za-z0-9_]*$} $name]} {
+        error "cirpave::netlabel: name $name is not a net name (a letter or _, then letters, digits, _ and brackets)"
+    }
+    set layer [metal netlabel layer [dict get $p layer]]
+    set box [rectangle netlabel box [dict get $p box]]
+    if {$name in [portnames]} { error "cirpave::netlabel: name $name is a port of [cellname list self]" }
+    rect $layer {*}$box
+    setbox {*}$box
+    magic::label $name c $layer
+    return [list $name metal[string index $layer 1] {*}$box]
+}

@@ -16,13 +16,17 @@ KINDS = {"pair": dict(MOS, halves=dict, gates=dict, sources=dict),
                        "dummynet": str, "ring": str}}
 DEVICES = {"nfet": "NMOS", "pfet": "PMOS"}
 RINGS = ("ptap", "ntap", "none")
+# all: every device or unit on the group's nets, as in a cell of one group; nets: in a
+# block whose groups share nets, the group's own strips or its ring's units
+PICKS = ("all", "nets")
 
 # sky130A GDS layers as Magic writes them
 DRAW = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),
         "urpm": (79, 20), "nwell": (64, 20), "nsdm": (93, 44), "psdm": (94, 20),
         "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
-        "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20)}
-LABELS = ("li", "met1", "met2", "met3")   # texts on X/5 name the net of metal X/20
+        "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+        "via3": (70, 44), "met4": (71, 20)}
+LABELS = ("li", "met1", "met2", "met3", "met4")   # texts on X/5 name the net of metal X/20
 
 
 class InputError(Exception):
@@ -55,9 +59,17 @@ def read_group(g, where):
     if not isinstance(kind, str) or kind not in KINDS:
         raise InputError(f"{where}: kind {kind!r} is unknown (pair, mirror or resistors)")
     keys = dict(KINDS[kind])
+    optional = {"pick": str, "heads": list} if kind == "resistors" else {"pick": str}
     for k in g:
-        if k not in keys:
+        if k not in keys and k not in optional:
             raise InputError(f"{where}: key {k} does not belong to kind {kind}")
+    for k, t in optional.items():
+        if k in g and not isinstance(g[k], t):
+            raise InputError(f"{where}: {k} = {g[k]!r} is not a {t.__name__}")
+    g = dict(g)
+    g.setdefault("pick", "all")
+    if g["pick"] not in PICKS:
+        raise InputError(f"{where}: pick {g['pick']} is unknown (all or nets)")
 
     # a pair has one common source or split sources
     if kind == "pair":
@@ -80,13 +92,12 @@ def read_group(g, where):
     if kind == "resistors":
         if g["units"] < 1:
             raise InputError(f"{where}: units must be 1 or more")
-        return g
+        return read_heads(g, where)
 
     if g["device"] not in DEVICES:
         raise InputError(f"{where}: device {g['device']} is unknown (nfet or pfet)")
     if g["rows"] < 1:
         raise InputError(f"{where}: rows must be 1 or more")
-    g = dict(g)
     if kind == "pair":
         devices, g["reference"] = g.pop("halves"), "A"
         if set(devices) != {"A", "B"}:
@@ -111,9 +122,10 @@ def read_group(g, where):
         if sources["A"] == sources["B"]:
             raise InputError(f"{where}: sources of A and B are both {sources['A']}")
         g["dummynets"] = list(sources.values())
-        nets = list(devices.values()) + g["dummynets"]
-        if not all(isinstance(n, str) for n in nets) or len(set(nets)) != len(nets):
-            raise InputError(f"{where}: each half needs a drain net of its own, none a source net")
+        # Split sources tell the halves apart, so followers may share a drain net.
+        drains = list(devices.values())
+        if not all(isinstance(n, str) for n in drains) or set(drains) & set(g["dummynets"]):
+            raise InputError(f"{where}: each half needs a drain net that is no source net")
     g["sources"] = sources
     g["devices"] = devices
 
@@ -124,7 +136,8 @@ def read_group(g, where):
             raise InputError(f"{where}: gates must name the gate nets of A and B")
         if not all(isinstance(n, str) for n in gates.values()):
             raise InputError(f"{where}: gates must name each gate net by a string")
-        if gates["A"] == gates["B"]:
+        # a cascode pair has both gates on one net, and its split sources tell the halves apart
+        if gates["A"] == gates["B"] and sources is None:
             raise InputError(f"{where}: gates of A and B are both {gates['A']}")
         drains = set(devices.values())
     else:
@@ -148,11 +161,38 @@ def read_group(g, where):
     return g
 
 
+def read_heads(g, where):
+    """A resistor group picked by its nets names the head nets of its active units."""
+    if g["pick"] == "all":
+        if "heads" in g:
+            raise InputError(f"{where}: key heads belongs to pick = \"nets\"")
+        return g
+    if "heads" not in g:
+        raise InputError(f"{where}: key heads is missing (pick = \"nets\" finds the units by their head nets)")
+    heads = g["heads"]
+    if len(heads) < 2 or not all(isinstance(n, str) for n in heads) or len(set(heads)) != len(heads):
+        raise InputError(f"{where}: heads must name two or more nets, each once")
+    if g["dummynet"] in heads:
+        raise InputError(f"{where}: head net {g['dummynet']} is the dummynet")
+    if g["ring"] == "none" and g["dummies"] > 0:
+        raise InputError(f"{where}: pick = \"nets\" finds dummy units inside the group's ring, "
+                         "and ring none has none")
+    return g
+
+
 def extract(layout, top):
     """Devices as dicts (type, s g d nets, gate centre x y and gate area in um, gate_li:
     whether the gate net reaches li), merged diffusion polygons, merged tap polygons by
     ring type, and resistor units as dicts (w, l, x centre, y bottom in um, urpm, heads:
     the top and bottom head's net or None, reached: whether each head's net reaches li)."""
+    # A block's nets take its own labels only: its subcells' port labels would give one
+    # name to the nets of every instance.
+    for n in LABELS:
+        li = layout.find_layer(DRAW[n][0], 5)
+        for ci in top.called_cells() if li is not None else ():
+            shapes = layout.cell(ci).shapes(li)
+            for t in list(shapes.each(db.Shapes.STexts)):
+                shapes.erase(t)
     top.flatten(-1, True)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     lay = {n: l2n.make_layer(layout.layer(*ld), n) for n, ld in DRAW.items()}
@@ -174,13 +214,14 @@ def extract(layout, top):
         l2n.extract_devices(db.DeviceExtractorMOS3Transistor(kind),
                             {"SD": sd[kind], "G": gate, "P": poly})
 
-    # diffusion up to metal3
+    # diffusion up to metal4
     for r in [sd["NMOS"], sd["PMOS"], lay["tap"], poly] + [lay[n] for n in LABELS]:
         l2n.connect(r)
     for r in (sd["NMOS"], sd["PMOS"], lay["tap"], poly):
         l2n.connect(r, lay["licon"])
     l2n.connect(lay["licon"], lay["li"])
-    for a, cut, b in (("li", "mcon", "met1"), ("met1", "via", "met2"), ("met2", "via2", "met3")):
+    for a, cut, b in (("li", "mcon", "met1"), ("met1", "via", "met2"), ("met2", "via2", "met3"),
+                      ("met3", "via3", "met4")):
         l2n.connect(lay[a], lay[cut])
         l2n.connect(lay[cut], lay[b])
     for n, t in texts.items():
@@ -236,13 +277,20 @@ def ends(seq, k, noun):
     return out
 
 
+def hole(g, box, taps):
+    """The least hole of a tap polygon of the group's ring type around the whole box, or None."""
+    if g["ring"] == "none" or box.empty():
+        return None
+    inside = db.Region(box)
+    holes = [db.Region(db.Polygon(list(p.each_point_hole(h))))
+             for p in taps[g["ring"]] for h in range(p.holes())]
+    holes = [r for r in holes if (inside - r).is_empty()]
+    return min(holes, key=lambda r: r.area()) if holes else None
+
+
 def ring(g, box, taps):
     """A tap polygon with a hole around the whole box."""
-    if g["ring"] == "none" or box.empty():
-        return []
-    inside = db.Region(box)
-    if any((inside - db.Region(db.Polygon(list(p.each_point_hole(h))))).is_empty()
-           for p in taps[g["ring"]] for h in range(p.holes())):
+    if g["ring"] == "none" or box.empty() or hole(g, box, taps) is not None:
         return []
     return [f"no closed {g['ring']} ring around group {g['name']}"]
 
@@ -254,7 +302,21 @@ def drained(dev, g):
         return "D"
     # By source and drain only: a diode-connected reference has its drain on the gate net.
     hit = [k for k, net in g["devices"].items() if net in (dev["s"], dev["d"])]
+    if len(hit) > 1 and g["sources"] is not None:
+        # halves on one drain net, as followers are, by their sources
+        hit = [k for k in hit if g["sources"][k] in (dev["s"], dev["d"])]
     return hit[0] if len(hit) == 1 else "?"
+
+
+def whole(dev, g):
+    """Whether a finger has drain, gate and source on one device's stated nets."""
+    h = drained(dev, g)
+    if h not in g["gates"] or dev["g"] != g["gates"][h]:
+        return False
+    terminals = [dev["s"], dev["d"]]
+    terminals.remove(g["devices"][h])
+    source = g["common"] if g["sources"] is None else g["sources"][h]
+    return terminals[0] == source
 
 
 def letter(dev, g):
@@ -300,18 +362,28 @@ def check_mos(g, cell, verbose):
     tag = f"{cell['name']}: {g['name']}"
     out = []
     nets = {*g["dummynets"], *g["devices"].values()}
-    mine = [d for d in cell["devices"] if d["type"] == DEVICES[g["device"]]
-            and (d["s"] in nets or d["d"] in nets)]
-
-    # strips: diffusion polygons holding group gates
+    typed = [d for d in cell["devices"] if d["type"] == DEVICES[g["device"]]]
     diffs, dbu = cell["diffs"], cell["dbu"]
-    strips = {}
-    for d in mine:
+
+    def strip_of(d):
         pt = db.Point(round(d["x"] / dbu), round(d["y"] / dbu))
-        for i, p in enumerate(diffs):
-            if p.inside(pt):
+        return next((i for i, p in enumerate(diffs) if p.inside(pt)), None)
+
+    # strips: diffusion polygons holding group gates; picked by nets, every gate on a
+    # strip that holds a finger wholly on the group's nets
+    strips = {}
+    if g["pick"] == "nets":
+        on = {id(d): strip_of(d) for d in typed}
+        picked = {on[id(d)] for d in typed if whole(d, g)} - {None}
+        mine = [d for d in typed if on[id(d)] in picked]
+        for d in mine:
+            strips.setdefault(on[id(d)], []).append(d)
+    else:
+        mine = [d for d in typed if d["s"] in nets or d["d"] in nets]
+        for d in mine:
+            i = strip_of(d)
+            if i is not None:
                 strips.setdefault(i, []).append(d)
-                break
 
     # rows bottom to top: strips whose y spans overlap, each row's strips left to right
     rows = []
@@ -405,11 +477,31 @@ def odd_ones(units, key, what):
             for members in groups if members is not most for i in members]
 
 
+def picked_units(g, cell):
+    """The units of a group picked by its nets: those in the least ring hole around the
+    units with both heads on its nets, or those units alone where no ring is found."""
+    heads = set(g["heads"])
+    active = [u for u in cell["units"] if None not in u["heads"] and set(u["heads"]) <= heads
+              and u["heads"][0] != u["heads"][1]]
+    box = db.Box()
+    for u in active:
+        box += u["box"]
+    inside = hole(g, box, cell["taps"])
+    if inside is None:
+        return active
+    return [u for u in cell["units"] if (db.Region(u["box"]) - inside).is_empty()]
+
+
 def check_resistors(g, cell, verbose):
     tag = f"{cell['name']}: {g['name']}"
-    units = sorted(cell["units"], key=lambda u: u["x"])
+    units = cell["units"]
     if not units:
         return ["no res_xhigh_po unit (66/13 under 66/20) in the cell"], ""
+    if g["pick"] == "nets":
+        units = picked_units(g, cell)
+        if not units:
+            return [f"no unit with both heads on {', '.join(g['heads'])}"], ""
+    units = sorted(units, key=lambda u: u["x"])
     out = []
     for what, key in (("W", "w"), ("L", "l"), ("bottom edge y", "y")):
         out += odd_ones(units, key, what)

@@ -7,7 +7,8 @@ TAP_SP = 0.27    # sky130 difftap.3, the least tap-to-tap space: the narrowest g
 LAYERS = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),
           "urpm": (79, 20), "nwell": (64, 20), "nsdm": (93, 44), "psdm": (94, 20),
           "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
-          "met1_label": (68, 5)}
+          "met1_label": (68, 5), "via": (68, 44), "met2": (69, 20), "via2": (69, 44),
+          "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "met4_label": (71, 5)}
 
 # gate and drain net of each device letter
 PAIR_NETS = {"A": ("ga", "da"), "B": ("gb", "db")}
@@ -55,7 +56,7 @@ class Drawing:
         if net:
             self.shapes("met1_label").insert(db.Text(net, db.Trans(um(x), um(y))))
 
-    def row(self, y0, w, tokens, implant, shift, nets, regate, sources=None, resource=None):
+    def row(self, y0, w, tokens, implant, shift, nets, regate, sources=None, resource=None, x=0.0):
         """One row of fingers from x = 0, y = y0; shift maps a finger index to a gate offset in x (um),
         regate a finger index to its gate contact's net ("" unnamed, None no contact: floating).
         Finger i of a strip starting at x = X is a gate 0.5 long centred at x = X + 0.75 + i, so
@@ -64,9 +65,10 @@ class Drawing:
         XX two fingers of device X sharing its drain, with the source on both outer stripes.
         A token | breaks the diffusion: the next strip starts 1.0 beyond the end of the last.
         A strip's source is s, or with sources the source of its first device, or
-        resource[strip index] where given. Finger indices count along the row."""
+        resource[strip index] where given. Finger indices count along the row. x moves
+        the whole row to the right."""
         strips = [t.split() for t in tokens.split("|")]
-        x0, i, box = 0.0, 0, db.Box()
+        x0, i, box = x, 0, db.Box()
         for m, strip in enumerate(strips):
             src = "s"
             if sources:
@@ -98,6 +100,15 @@ class Drawing:
                 i += 1
             x0 += n + 1.5
         return box
+
+    def stack(self, net, x, y, via3=True):
+        """Vias and metal from met1 at (x, y) up to met4, named net by a met4 label; with
+        via3 False the met4 stands apart from the met3 below it."""
+        for cut, metal in (("via", "met2"), ("via2", "met3"), ("via3", "met4")):
+            if cut != "via3" or via3:
+                self.box(cut, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+            self.box(metal, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        self.shapes("met4_label").insert(db.Text(net, db.Trans(um(x), um(y))))
 
     def ring(self, kind, around, margin, gap):
         """A tap ring 0.41 wide whose inner edge stands margin from around; gap (um) cuts
@@ -220,3 +231,70 @@ def case(tmp_path, name="pair1", base="pair", match_over=None, **layout):
             layout.setdefault("sources", SPLIT_SOURCES)
         mos(gds, name, **layout)
     return match(tmp_path / f"{name}.match", base, **(match_over or {}))
+
+
+# A block: groups of their own in one cell that share nets, as the folder's pairs share
+# their drains and one gate. Each split pair is SPLIT_ROW with its nets and sources.
+FOLDER_PAIRS = {
+    "pair1": {"nets": {"A": ("vin", "fp"), "B": ("vr1", "fn")}, "sources": {"A": "ip1", "B": "in1"}},
+    "pair3": {"nets": {"A": ("vin", "fp"), "B": ("vr3", "fn")}, "sources": {"A": "ip3", "B": "in3"}},
+}
+BLOCK_PITCH = 25.0   # um from one group's left end to the next's
+
+
+def block(path, top, order=("pair1", "pair3"), regate=None, resource=None, rename=None):
+    """FOLDER_PAIRS side by side in the given order, each in its own ptap ring; regate and
+    resource map a group's name to its own. With rename (old net to new), the groups go
+    into a subcell with their labels, and the top cell labels each contact again, renamed."""
+    d = Drawing(top if rename is None else top + "_groups")
+    for n, name in enumerate(order):
+        p = FOLDER_PAIRS[name]
+        box = d.row(0.0, 2.0, SPLIT_ROW, "nsdm", {}, p["nets"], (regate or {}).get(name, {}),
+                    p["sources"], (resource or {}).get(name), x=n * BLOCK_PITCH)
+        d.ring("ptap", box, 1.0, 0.0)
+    if rename is not None:
+        groups = d.cell
+        cell = d.ly.create_cell(top)
+        cell.insert(db.CellInstArray(groups.cell_index(), db.Trans()))
+        labels = d.ly.layer(*LAYERS["met1_label"])
+        for t in groups.shapes(labels).each(db.Shapes.STexts):
+            cell.shapes(labels).insert(db.Text(rename.get(t.text.string, t.text.string), t.text.trans))
+    d.ly.write(str(path))
+    return path
+
+
+def block_resistors(path, top, rows, ring_from=None, gap=0.0):
+    """Rows of units side by side, RES_PITCH apart within a row and a ring around each row;
+    rows is a list of unit lists as resistors() takes, each row starting BLOCK_PITCH * 2 to
+    the right of the last one's start. ring_from maps a row index to the unit index its
+    ring starts at, leaving the units before it outside; gap opens every ring."""
+    d = Drawing(top)
+    for r, units in enumerate(rows):
+        x0 = r * 2 * BLOCK_PITCH
+        box = db.Box()
+        for i, (bottom, top_net) in enumerate(units):
+            outer = d.unit(x0 + i * RES_PITCH, bottom, top_net, RES_W, RES_L, 0.0, True, True, True)
+            if i >= (ring_from or {}).get(r, 0):
+                box += outer
+        d.ring("ptap", box, 1.0, gap)
+    d.ly.write(str(path))
+    return path
+
+
+def matches(path, groups):
+    """A .match file of several groups, each a dict of its keys."""
+    lines = []
+    for g in groups:
+        lines += ["[[group]]"] + [f"{k} = {toml_value(v)}" for k, v in g.items()] + [""]
+    path.write_text("\n".join(lines))
+    return path
+
+
+def block_match(name, pick="nets", **over):
+    """The group of a FOLDER_PAIRS pair as its .match states it."""
+    p = FOLDER_PAIRS[name]
+    g = dict(MATCHES["split"], name=name, pick=pick,
+             halves={h: p["nets"][h][1] for h in "AB"}, gates={h: p["nets"][h][0] for h in "AB"},
+             sources=p["sources"])
+    g.update(over)
+    return g

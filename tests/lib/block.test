@@ -298,6 +298,36 @@ test block-port-refuse-twice "a second port of one name is refused" -body {
         [lmap l [dict get [tlib::mag t_bk_ptr_twice] labels] { lindex $l 0 }]
 } -result {1 {cirpave::port: name vin is already a port of t_bk_ptr_twice} vin}
 
+# net labels
+
+test block-netlabel "a net label is painted and labelled, and is no port" -body {
+    cirpave::newcell t_bk_nl
+    cirpave::port name vin layer m2 box {0 0 1 0.5}
+    set r [cirpave::netlabel name fp layer m3 box {2 0 2.5 0.5}]
+    set m [tlib::mag t_bk_nl]
+    list $r [bk_labels $m] [bk_um2 $m metal3] [cirpave::portnames]
+} -result {{fp metal3 2.0 0.0 2.5 0.5} {{fp metal3 2 0 2.5 0.5 {} {}} {vin metal2 0 0 1 0.5 1 signal}} 0.2500 vin}
+
+foreach {id change want} {
+    layer  {layer li}              {*layer li is unknown (m1, m2, m3 or m4)*}
+    empty  {box {1 0 1 1}}         {*box {1 0 1 1} is empty*}
+    grid   {box {0 0 1 1.0025}}    {*box 1.0025 is not on the 5 nm grid*}
+    name   {name {f p}}            {*name f p is not a net name*}
+    missing {name -}               {*parameter name is required*}
+} {
+    test block-netlabel-refuse-$id "netlabel refuses [list $change], draws nothing" -body {
+        set p [dict merge {name fp layer m3 box {0 0 1 1}} $change]
+        dict for {k v} $p { if {$v eq "-"} { dict unset p $k } }
+        bk_refused t_bk_nlr_$id netlabel {*}$p
+    } -match glob -result "$want | empty"
+}
+
+test block-netlabel-refuse-port "a net label with a port's name is refused" -body {
+    cirpave::newcell t_bk_nlr_port
+    cirpave::port name vin layer m2 box {0 0 1 1}
+    list [catch {cirpave::netlabel name vin layer m2 box {2 0 3 1}} msg] $msg
+} -result {1 {cirpave::netlabel: name vin is a port of t_bk_nlr_port}}
+
 # a block of two resistor units in series
 
 # Two units of w 0.69 l 2, the second turned by 180 degrees 1 um to the right; b of

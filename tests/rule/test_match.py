@@ -434,8 +434,8 @@ def test_split_centroids_by_hand(tmp_path):
     ((), {"sources": {"A": "sa", "B": "sb", "C": "sc"}}, "sources must name the source nets of A and B"),
     ((), {"sources": {"A": "sa", "B": 2}}, "sources must name each source net by a string"),
     ((), {"sources": {"A": "sa", "B": "sa"}}, "sources of A and B are both sa"),
-    ((), {"sources": {"A": "da", "B": "sb"}}, "each half needs a drain net of its own, none a source net"),
-    ((), {"sources": {"A": "sa", "B": "da"}}, "each half needs a drain net of its own, none a source net"),
+    ((), {"sources": {"A": "da", "B": "sb"}}, "each half needs a drain net that is no source net"),
+    ((), {"sources": {"A": "sa", "B": "da"}}, "each half needs a drain net that is no source net"),
     ((), {"gates": {"A": "sb", "B": "gb"}}, "gate net sb is a source net"),
     ((), {"gates": {"A": "ga", "B": "sa"}}, "gate net sa is a source net"),
 ])
@@ -714,6 +714,205 @@ def test_exit_2_wins_over_1(tmp_path, order):
     assert rc == 2 and "no closed ptap ring" in out and "no layout" in out, out
 
 
+# a block's groups on shared nets
+# FOLDER_PAIRS: pair1 and pair3 share their drains fp and fn and A's gate vin, and differ by
+# B's gate and their sources. Each is SPLIT_ROW: fingers 1, 2, 11, 12 A and 5 to 8 B (from 0).
+
+def block(tmp_path, groups, **layout):
+    (tmp_path / "gds").mkdir(exist_ok=True)
+    rl.block(tmp_path / "gds" / "blk.gds", "blk", **layout)
+    return run(tmp_path / "gds", rl.matches(tmp_path / "blk.match", groups))
+
+
+ORDERS = [("pair1", "pair3"), ("pair3", "pair1")]
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_block_pairs_picked_by_nets_pass(tmp_path, order):
+    rc, out = block(tmp_path, [rl.block_match("pair1"), rl.block_match("pair3")], order=order)
+    assert rc == 0, out
+    for name in ("pair1", "pair3"):
+        assert f"blk: {name}: ok (rows 1, strips 3, dummies 1, ring ptap, centroid A-B=(0.000,0.000) um)" in out, out
+
+
+def test_block_pairs_picked_by_all_miss(tmp_path):
+    # Every device on fp or fn belongs to each group: both pairs' strips in one row.
+    rc, out = block(tmp_path, [rl.block_match("pair1", "all"), rl.block_match("pair3", "all")])
+    assert rc == 1 and "blk: pair1: miss" in out and "blk: pair3: miss" in out, out
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_block_strip_on_the_other_pairs_source_moves_to_it(tmp_path, order):
+    # Pair 1's first A strip on ip3 is wholly on pair 3's nets: pair 3 picks it.
+    rc, out = block(tmp_path, [rl.block_match("pair1"), rl.block_match("pair3")], order=order,
+                    resource={"pair1": {0: "ip3"}})
+    assert rc == 1, out
+    assert "blk: pair1: row 1: pattern BB BB AA found, AA BB BB AA stated" in out, out
+    assert "blk: pair3: no closed ptap ring around group pair3" in out, out
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_block_finger_off_its_gate_on_a_picked_strip_misses(tmp_path, order):
+    rc, out = block(tmp_path, [rl.block_match("pair1"), rl.block_match("pair3")], order=order,
+                    regate={"pair1": {5: "vr3"}})
+    x = 7.25 + (rl.BLOCK_PITCH if order[0] == "pair3" else 0.0)
+    assert rc == 1, out
+    assert f"blk: pair1: row 1: finger 6 at x {x:.3f} um: drain on fn (B), gate on vr3, vr1 stated" in out, out
+    assert "blk: pair3: ok (" in out, out
+
+
+def test_block_strip_with_no_finger_on_the_groups_nets_is_not_picked(tmp_path):
+    # B's strip with every gate on vr3 and its source on in1 is wholly on neither pair's nets.
+    rc, out = block(tmp_path, [rl.block_match("pair1"), rl.block_match("pair3")],
+                    regate={"pair1": {i: "vr3" for i in range(5, 9)}})
+    assert rc == 1, out
+    assert "blk: pair1: row 1: pattern AA AA found, AA BB BB AA stated" in out, out
+    assert "blk: pair1: half B has no gates" in out and "blk: pair3: ok (" in out, out
+
+
+def test_block_subcell_labels_name_no_net(tmp_path):
+    # The groups sit in a subcell labelled fp and fn; the top cell labels those nets xp and xn.
+    rename = {"fp": "xp", "fn": "xn"}
+    top = [rl.block_match(n, halves={"A": "xp", "B": "xn"}) for n in ("pair1", "pair3")]
+    rc, out = block(tmp_path, top, rename=rename)
+    assert rc == 0, out
+    rc, out = block(tmp_path, [rl.block_match("pair1"), rl.block_match("pair3")], rename=rename)
+    assert rc == 1 and "blk: pair1: halves A and B have no gates" in out, out
+
+
+@pytest.mark.parametrize("via3, line", [
+    (True, None),
+    (False, "row 1: finger 2 at x 1.750 um: drain on da (A), gate on an unnamed net, ga stated"),
+])
+def test_net_named_on_metal4(tmp_path, via3, line):
+    # Finger 1's gate contact has no label of its own; a stack up to metal4 names it ga.
+    (tmp_path / "gds").mkdir()
+    d = rl.Drawing("pair1")
+    box = d.row(0.0, 2.0, ABBA, "nsdm", {}, rl.PAIR_NETS, {1: ""})
+    d.ring("ptap", box, 1.0, 0.0)
+    d.stack("ga", 1.75, 2.8, via3)
+    d.ly.write(str(tmp_path / "gds" / "pair1.gds"))
+    rc, out = run(tmp_path / "gds", rl.match(tmp_path / "pair1.match"))
+    if line is None:
+        assert rc == 0, out
+    else:
+        assert rc == 1 and f"pair1: pair: {line}" in out, out
+
+
+@pytest.mark.parametrize("pick", ["all", "nets"])
+def test_clean_cells_picked_either_way_pass(tmp_path, pick):
+    for base, name in (("pair", "pair1"), ("split", "split1"), ("mirror", "mirror1")):
+        rc, out = run(tmp_path / "gds", rl.case(tmp_path, name, base, match_over=dict(pick=pick)))
+        assert rc == 0, out
+
+
+# split sources tell apart halves on one gate net (cascodes) or one drain net (followers)
+
+FOLLOWERS = dict(nets={"A": ("op", "vdd"), "B": ("on", "vdd")}, sources={"A": "outp", "B": "outn"})
+FOLLOWERS_MATCH = dict(halves={"A": "vdd", "B": "vdd"}, gates={"A": "op", "B": "on"},
+                       sources={"A": "outp", "B": "outn"})
+CASCODES = dict(nets={"A": ("vdd", "op"), "B": ("vdd", "on")}, sources={"A": "fp", "B": "fn"})
+CASCODES_MATCH = dict(halves={"A": "op", "B": "on"}, gates={"A": "vdd", "B": "vdd"},
+                      sources={"A": "fp", "B": "fn"})
+
+
+@pytest.mark.parametrize("pick", ["all", "nets"])
+@pytest.mark.parametrize("layout, stated", [(FOLLOWERS, FOLLOWERS_MATCH), (CASCODES, CASCODES_MATCH)])
+def test_split_pair_on_one_drain_or_gate_net_passes(tmp_path, pick, layout, stated):
+    rc, out = split(tmp_path, match_over=dict(stated, pick=pick), **layout)
+    assert rc == 0 and "split1: pair: ok (rows 1, strips 3" in out, out
+
+
+@pytest.mark.parametrize("strip, source, lines", [
+    (0, "outn", ["finger 2 at x 1.750 um: drain on vdd (B), gate on op, on stated",
+                 "finger 3 at x 2.750 um: drain on vdd (B), gate on op, on stated"]),
+    (1, "outp", ["finger 6 at x 7.250 um: drain on vdd (A), gate on on, op stated",
+                 "finger 9 at x 10.250 um: drain on vdd (A), gate on on, op stated"]),
+])
+def test_follower_strip_on_the_other_source_misses(tmp_path, strip, source, lines):
+    # On one drain net a finger is the half whose source it has.
+    rc, out = split(tmp_path, match_over=FOLLOWERS_MATCH, resource={strip: source}, **FOLLOWERS)
+    assert rc == 1, out
+    for line in lines:
+        assert f"split1: pair: row 1: {line}" in out, out
+
+
+@pytest.mark.parametrize("strip, source, pattern", [(0, "outn", "BB BB AA"), (1, "outp", "AA AA")])
+def test_follower_strip_on_the_other_source_is_not_picked(tmp_path, strip, source, pattern):
+    rc, out = split(tmp_path, match_over=dict(FOLLOWERS_MATCH, pick="nets"), resource={strip: source},
+                    **FOLLOWERS)
+    assert rc == 1 and f"split1: pair: row 1: pattern {pattern} found, AA BB BB AA stated" in out, out
+
+
+# resistor groups picked by their head nets
+
+ROW = {"kind": "resistors", "name": "row", "pick": "nets", "heads": ["n0", "n1", "n2", "n3", "n4"],
+       "units": 4, "dummies": 1, "dummynet": "vss", "ring": "ptap"}
+UNIT = {"kind": "resistors", "name": "unit", "pick": "nets", "heads": ["p", "q"],
+        "units": 1, "dummies": 0, "dummynet": "vss", "ring": "ptap"}
+
+
+def block_resistors(tmp_path, groups, rows=(rl.RES_ROW, (("p", "q"),)), **layout):
+    (tmp_path / "gds").mkdir(exist_ok=True)
+    rl.block_resistors(tmp_path / "gds" / "blk.gds", "blk", list(rows), **layout)
+    return run(tmp_path / "gds", rl.matches(tmp_path / "blk.match", groups))
+
+
+@pytest.mark.parametrize("rows", [(rl.RES_ROW, (("p", "q"),)), ((("p", "q"),), rl.RES_ROW)])
+def test_resistor_groups_picked_by_heads_pass(tmp_path, rows):
+    rc, out = block_resistors(tmp_path, [ROW, UNIT], rows=rows)
+    assert rc == 0, out
+    assert "blk: row: ok (units 4, dummies 1, ring ptap" in out, out
+    assert "blk: unit: ok (units 1, dummies 0, ring ptap" in out, out
+
+
+def test_resistor_groups_picked_by_all_miss(tmp_path):
+    groups = [{k: v for k, v in g.items() if k not in ("pick", "heads")} for g in (ROW, UNIT)]
+    rc, out = block_resistors(tmp_path, groups)
+    assert rc == 1 and "blk: row: 5 active units, 4 stated" in out, out
+
+
+def test_resistor_heads_on_no_unit_miss(tmp_path):
+    rc, out = block_resistors(tmp_path, [ROW, dict(UNIT, heads=["p", "x"])])
+    assert rc == 1 and "blk: unit: no unit with both heads on p, x" in out, out
+
+
+def test_resistor_group_in_an_open_ring_misses(tmp_path):
+    rc, out = block_resistors(tmp_path, [ROW, UNIT], gap=rl.TAP_SP)
+    assert rc == 1, out
+    assert "blk: row: no closed ptap ring around group row" in out, out
+    assert "blk: row: 0 dummy units at the left end, 1 stated" in out, out
+
+
+def test_resistor_dummy_outside_the_ring_misses(tmp_path):
+    # The row's ring starts at its second unit: the left dummy stands outside it.
+    rc, out = block_resistors(tmp_path, [ROW, UNIT], ring_from={0: 1})
+    assert rc == 1 and "blk: row: 0 dummy units at the left end, 1 stated" in out, out
+    assert "blk: unit: ok (" in out and "right end" not in out, out
+
+
+@pytest.mark.parametrize("base, over, line", [
+    ("resistors", {"pick": "some"}, "pick some is unknown (all or nets)"),
+    ("pair", {"pick": 1}, "pick = 1 is not a str"),
+    ("resistors", {"heads": ["n0", "n1"]}, 'key heads belongs to pick = "nets"'),
+    ("resistors", {"pick": "nets"}, 'key heads is missing (pick = "nets" finds the units by their head nets)'),
+    ("resistors", {"pick": "nets", "heads": "n0"}, "heads = 'n0' is not a list"),
+    ("resistors", {"pick": "nets", "heads": ["n0"]}, "heads must name two or more nets, each once"),
+    ("resistors", {"pick": "nets", "heads": ["n0", "n0"]}, "heads must name two or more nets, each once"),
+    ("resistors", {"pick": "nets", "heads": ["n0", 1]}, "heads must name two or more nets, each once"),
+    ("resistors", {"pick": "nets", "heads": ["n0", "vss"]}, "head net vss is the dummynet"),
+    ("resistors", {"pick": "nets", "heads": ["n0", "n1"], "ring": "none"},
+     'pick = "nets" finds dummy units inside the group\'s ring, and ring none has none'),
+    ("pair", {"heads": ["da", "db"]}, "key heads does not belong to kind pair"),
+    ("mirror", {"pick": "nets", "heads": ["da", "db"]}, "key heads does not belong to kind mirror"),
+])
+def test_bad_pick(tmp_path, base, over, line):
+    m = rl.case(tmp_path)
+    rl.match(m, base, **over)
+    rc, out = run(tmp_path / "gds", m)
+    assert rc == 2 and f"pair1: error: {m}: group 1: {line}" in out, out
+
+
 # the real cells
 
 @pytest.fixture(scope="module")
@@ -803,3 +1002,73 @@ def test_cut_gate_misses(built, tmp_path, cell, box, line):
 def test_cut_outside_the_poly_is_refused(built, tmp_path):
     with pytest.raises(ValueError, match="no poly"):
         cut_gate.cut(built / "dp_p1_w4l1.gds", tmp_path / "x.gds", "dp_p1_w4l1", 3.9, 4.1, 4.1, 4.3)
+
+
+# the real blocks
+
+@pytest.fixture(scope="module")
+def built_blocks():
+    b = subprocess.run(["make", "-j3", "blocks"], cwd=ROOT, capture_output=True, text=True)
+    assert b.returncode == 0, b.stdout + b.stderr
+    return ROOT / "build" / "gds"
+
+
+def test_real_blocks_pass(built_blocks):
+    matches = sorted((ROOT / "blocks").glob("*/*.match"))
+    assert any(m.stem == "folder" for m in matches)
+    rc, out = run(built_blocks, *matches)
+    assert rc == 0, out
+    for m in matches:
+        with open(m, "rb") as f:
+            for g in tomllib.load(f)["group"]:
+                assert f"{m.stem}: {g['name']}: ok (" in out, out
+
+
+def test_real_folder_without_the_loads_ring_misses(built_blocks, tmp_path):
+    # The tap of the loads' cell removed in a copy of the block's GDS.
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(str(built_blocks / "folder.gds"))
+    layout.cell("folder_load").shapes(layout.layer(*rl.LAYERS["tap"])).clear()
+    (tmp_path / "gds").mkdir()
+    layout.write(str(tmp_path / "gds" / "folder.gds"))
+    rc, out = run(tmp_path / "gds", ROOT / "blocks" / "folder" / "folder.match")
+    assert rc == 1, out
+    assert "folder: loads: no closed ptap ring around group loads" in out, out
+    assert out.count(": miss (") == 1, out
+
+
+def test_real_folder_groups_match_the_schematic():
+    # Each device line of blocks/folder/folder.spice claimed by one group of folder.match:
+    # a transistor (X drain gate source body model ... m=) by a half or mirror device with
+    # its drain, gate and source and as many fingers as the pattern gives it, a resistor
+    # by a group whose heads hold both its nets.
+    with open(ROOT / "blocks" / "folder" / "folder.match", "rb") as f:
+        groups = tomllib.load(f)["group"]
+    mos, res = {}, {}
+    for line in (ROOT / "blocks" / "folder" / "folder.spice").read_text().splitlines():
+        if not line.startswith("X"):
+            continue
+        words = line.split()
+        params = dict(w.split("=") for w in words if "=" in w)
+        if "res_xhigh_po" in line:
+            res[words[0]] = set(words[1:3])
+        else:
+            mos[words[0]] = (words[1], words[2], words[3], int(params.get("m", 1)))
+    claimed = []
+    for g in groups:
+        if g["kind"] == "resistors":
+            units = [n for n, nets in res.items() if nets <= set(g["heads"])]
+            assert len(units) == g["units"], (g["name"], units)
+            claimed += units
+            continue
+        devices = g["halves"] if g["kind"] == "pair" else g["devices"]
+        tokens = " ".join(g["pattern"]).split()
+        for h, drain in devices.items():
+            gate = g["gates"][h] if g["kind"] == "pair" else g["gate"]
+            source = g["sources"][h] if "sources" in g else g["common"]
+            want = (drain, gate, source, 2 * tokens.count(h + h))
+            hit = [n for n, v in mos.items() if v == want]
+            assert len(hit) == 1, (g["name"], h, want, hit)
+            claimed += hit
+    assert sorted(claimed) == sorted(list(mos) + list(res)), claimed

@@ -1,0 +1,123 @@
+# the folder as make draws it into build/mag
+
+set folder_mag [file normalize [file join $::tlib_here .. .. build mag folder.mag]]
+set folder_spice [file normalize [file join $::tlib_here .. .. blocks folder folder.spice]]
+
+# Loads the built block. Magic would make an empty cell of a missing file, so a missing
+# one is an error.
+proc folder_load {} {
+    if {![file exists $::folder_mag]} { error "no $::folder_mag: make blocks draws it" }
+    load [file rootname $::folder_mag]
+    if {[cellname list self] ne "folder"} { error "loaded [cellname list self], not folder" }
+}
+
+# The ports of the subcircuit line, and the fingers of each kind of device line: the
+# model with w and l of a transistor or l of a resistor, m counting.
+proc folder_schematic {file} {
+    set f [open $file]
+    set lines [split [read $f] \n]
+    close $f
+    set ports ""
+    set kinds [dict create]
+    foreach line $lines {
+        if {[regexp {^\.subckt\s+folder\s+(.*)$} $line -> p]} { set ports [string trim $p]; continue }
+        if {![string match X* $line]} { continue }
+        set words [regexp -all -inline {\S+} $line]
+        set model [lindex [lsearch -all -inline -not -glob $words *=*] end]
+        set key [list $model]
+        set m 1
+        foreach p [lsearch -all -inline -glob $words *=*] {
+            lassign [split $p =] k v
+            if {$k eq "m"} { set m $v } elseif {$k in {w l}} { lappend key $k=[format %g $v] }
+        }
+        dict incr kinds $key $m
+    }
+    if {$ports eq ""} { error "$file has no .subckt folder line" }
+    return [list $ports $kinds]
+}
+
+# Fingers of each kind among extracted devices {name nets model params}, as
+# folder_schematic counts them. Shorted devices (a transistor with drain, gate and
+# source on one net, a resistor with both heads on one) are counted as shorted.
+proc folder_kinds {devs} {
+    set kinds [dict create]
+    foreach d $devs {
+        lassign $d name nets model params
+        set ends [lrange $nets 0 [expr {[string match *res_* $model] ? 1 : 2}]]
+        if {[llength [lsort -unique $ends]] == 1} { dict incr kinds shorted; continue }
+        set key [list $model]
+        foreach p $params {
+            lassign [split $p =] k v
+            if {$k in {w l}} { lappend key $k=[format %g $v] }
+        }
+        dict incr kinds $key
+    }
+    return $kinds
+}
+
+proc folder_sorted {kinds} {
+    set out {}
+    foreach k [lsort [dict keys $kinds]] { lappend out $k [dict get $kinds $k] }
+    return $out
+}
+
+test folder-ports "the block's ports are those of the schematic's subcircuit line, in its order" -body {
+    folder_load
+    list [cirpave::portnames] [lindex [folder_schematic $folder_spice] 0]
+} -result [list {vdd vss vin vr1 vr2 vr3 outp outn ibias ip1 in1 ip2 in2 ip3 in3} \
+               {vdd vss vin vr1 vr2 vr3 outp outn ibias ip1 in1 ip2 in2 ip3 in3}]
+
+# Each port's layer and the edge of the block's bounding box its label touches.
+test folder-port-edges "every port is labelled on metal at an edge of the block" -body {
+    folder_load
+    select top cell
+    lassign [box values] X1 Y1 X2 Y2
+    set out {}
+    foreach name [cirpave::portnames] {
+        set hit [lsearch -all -inline -exact -index 0 [cirpave::labels] $name]
+        if {[llength $hit] != 1} { lappend out "$name [llength $hit] labels"; continue }
+        lassign [lindex $hit 0] _ layer x1 y1 x2 y2
+        set edges {}
+        foreach {edge on} [list left [expr {$x1 == $X1}] bottom [expr {$y1 == $Y1}] \
+                                right [expr {$x2 == $X2}] top [expr {$y2 == $Y2}]] {
+            if {$on} { lappend edges $edge }
+        }
+        lappend out "$name $layer [join $edges +]"
+    }
+    set out
+} -result {{vdd metal3 top} {vss metal1 bottom} {vin metal4 left} {vr1 metal3 bottom} {vr2 metal3 bottom} {vr3 metal3 bottom} {outp metal3 top} {outn metal3 top} {ibias metal3 bottom} {ip1 metal3 bottom} {in1 metal3 bottom} {ip2 metal3 bottom} {in2 metal3 bottom} {ip3 metal3 bottom} {in3 metal3 bottom}}
+
+# The extraction files go to the test folder, not to build/mag beside the block. Besides
+# the schematic's fingers, 5 split pairs of 3 strips with a dummy at each strip end, 3
+# tails and a sink with a dummy at each row end, and the load's 2 dummy units are shorted.
+test folder-devices "Magic extracts the schematic's fingers of each kind, and 40 shorted dummies" -body {
+    folder_load
+    extract path [pwd]
+    set got [folder_kinds [tlib::netlist folder 1]]
+    set want [lindex [folder_schematic $folder_spice] 1]
+    dict set want shorted [expr {5 * 3 * 2 + 4 * 2 + 2}]
+    list [folder_sorted $got] [folder_sorted $want]
+} -result [lrepeat 2 {shorted 40 {sky130_fd_pr__nfet_g5v0d10v5 w=24 l=12} 26 {sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5} 8 {sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1} 8 {sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5} 32 {sky130_fd_pr__res_xhigh_po_5p73 l=28} 2 {sky130_fd_pr__res_xhigh_po_5p73 l=4.5} 3}]
+
+test folder-kinds-control "a finger left out, a size changed and a dummy are told apart" -body {
+    set devs {
+        {X1 {a g b vss} sky130_fd_pr__nfet_g5v0d10v5 {w=5 l=0.5}}
+        {X2 {a g b vss} sky130_fd_pr__nfet_g5v0d10v5 {w=5.0 l=0.50}}
+        {X3 {b b b vss} sky130_fd_pr__nfet_g5v0d10v5 {w=5 l=0.5}}
+        {X4 {a g b vss} sky130_fd_pr__nfet_g5v0d10v5 {w=4 l=0.5}}
+        {X5 {a b vss} sky130_fd_pr__res_xhigh_po_5p73 {l=4.5}}
+        {X6 {vss vss vss} sky130_fd_pr__res_xhigh_po_5p73 {l=28}}
+    }
+    folder_sorted [folder_kinds $devs]
+} -result {shorted 2 {sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5} 1 {sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5} 2 {sky130_fd_pr__res_xhigh_po_5p73 l=4.5} 1}
+
+test folder-schematic-control "m counts, and a file without the subcircuit line is an error" -body {
+    set f [open folder_control.spice w]
+    puts $f ".subckt folder a b\nXA a b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=12 m=2\nXR a b vss sky130_fd_pr__res_xhigh_po_5p73 l=28\n.ends"
+    close $f
+    set good [folder_schematic folder_control.spice]
+    set f [open folder_control.spice w]
+    puts $f ".subckt other a b\n.ends"
+    close $f
+    list $good [catch {folder_schematic folder_control.spice} msg] $msg
+} -result {{{a b} {{sky130_fd_pr__nfet_g5v0d10v5 w=24 l=12} 2 {sky130_fd_pr__res_xhigh_po_5p73 l=28} 1}} 1 {folder_control.spice has no .subckt folder line}}

@@ -11,9 +11,10 @@ inverse R-2R offset trim, foreground calibration, bandgap and reference ladder).
 
 This release holds the library's finger rows, guard rings, differential pairs,
 interdigitated current mirrors and res_xhigh_po units and rows, with seventeen primitive
-cells signed off in DRC, LVS and extraction, and the project's matching rule. The blocks
-of the front end are not built yet: `signoff/pending` lists every open row and every
-unbuilt part.
+cells signed off in DRC, LVS and extraction, and the project's matching rule. Of the
+blocks of the front end, the folder's layout (blocks/folder) is drawn from the
+primitives and signed off in DRC, LVS and extraction. The other blocks are not built
+yet: `signoff/pending` lists every open row and every unbuilt part.
 
 ## Use
 
@@ -40,7 +41,7 @@ parameter with an error naming it and draws nothing.
                   # then `signoff run signoff/frontend.toml` whole
     make cells        # the primitive cells only
     make blocks       # the blocks only (blocks/NAME/NAME.tcl), each with its subcells
-    make check-match  # the matching rule (rules/match.py) on every cell with a .match file
+    make check-match  # the matching rule (rules/match.py) on every cell and block with a .match file
     make clean        # removes build/
 
 Built files go to build/ only; GDS, extraction output and waveforms are never committed.
@@ -68,7 +69,7 @@ Built files go to build/ only; GDS, extraction output and waveforms are never co
     blocks/         one folder a block of the front end: NAME.tcl, NAME.spice, NAME.match
     rules/match.py  the matching rule (KLayout Python): dummies, rings, patterns, gate nets,
                     split sources and centroids of pairs and mirrors, equal units and end
-                    dummies of resistor rows
+                    dummies of resistor rows, in a cell or in a block whose groups share nets
     signoff/        frontend.toml (cells, own rows, faults), frontend.limits.toml (the locked
                     specification, copied byte for byte), pending (open items)
     tests/          lib/ (tcltest), rule/ (pytest), cases/ (inputs the tests draw),

@@ -311,6 +311,14 @@ returns `{name layer x1 y1 x2 y2}` and refuses a second port of one name.
 | class | inout | input, output, inout, bidirectional, tristate, feedthrough or default |
 | use | signal | signal, analog, digital, power, ground, clock or default |
 
+### cirpave::netlabel
+
+netlabel names a net of the block that is no port. It paints a box in its metal and
+labels it there, as port does, but the label carries no port number. A check that reads
+the layout, such as the matching rule, finds an inner net of the block by this name.
+netlabel takes name, layer and box as port does, returns `{name layer x1 y1 x2 y2}` and
+refuses a port's name.
+
 ### Building blocks
 
 A block lives in blocks/NAME/ as NAME.tcl, with its schematic NAME.spice and its
@@ -345,3 +353,76 @@ The cells in cells/ are drawn by `make` and signed off in DRC, LVS and extractio
 | res_w0p35l4 | one res_xhigh_po unit of the narrowest width |
 | res_w5p73l8 | one res_xhigh_po unit of the reference ladder's width |
 | resrow4_w5p73l8 | four units of w 5.73 l 8 in a row with end dummies |
+
+## Blocks
+
+The blocks in blocks/ are drawn by `make blocks` and signed off in DRC, LVS and
+extraction by `signoff run signoff/frontend.toml`, each against its hand-written
+schematic.
+
+### folder
+
+The folder is the fold-by-3 amplifier of the front end, blocks/folder/folder.spice. Its
+layout is drawn only from the primitives below, each named after the block and each with
+its own ptap ring.
+
+| cell | command | placed as |
+|---|---|---|
+| folder_pair | diffpair w 5 l 0.5 `{AA BB BB AA}`, source split | pair1, pair2, pair3, follower |
+| folder_cas | diffpair w 4 l 0.5 `{AA BB BB AA}`, source split | cascode, upside down |
+| folder_tail | mirror w 24 l 12 ratio `{1 1}` unit 2, diode 0 | tail1, tail3 |
+| folder_tailb | mirror w 24 l 12 ratio `{1 2 2}`, diode 1 | tail2, the bias diode with pair 2's tails |
+| folder_sink | mirror w 4 l 1 ratio `{1 1}` unit 2, diode 0 | sink |
+| folder_rs | resistor w 5.73 l 4.5 | rs1, rs2, rs3 |
+| folder_load | resrow w 5.73 l 28 n 2, one dummy at each end | load |
+
+The three pairs stand in one row at one orientation, each over its Rs and its tail
+mirror, in three columns. Pair 2 stands in the middle column over the bias mirror, and
+pairs 1 and 3 stand at equal distances on its two sides. The cascodes stand over pair 2,
+and the loads over the cascodes. The followers stand on the loads' right, with the sinks
+over them. Neighbouring rings keep 3 um apart for the wiring.
+
+Metal3 runs up and down and metal4 across, so the wiring crosses every cell, whose own
+metal ends at metal2. Three metal4 buses run over the pairs, fn lowest, then vin, then
+fp, so that vin couples to fp and fn alike. Each pair's drains reach fp and fn on
+metal3 drops that are mirror images about the pair's centre, and the risers to the
+cascodes are mirror images about the middle column. Pair 2's drains are crossed, so fp
+reaches two da rails and one db rail, and fn the reverse. fp therefore runs 2.375 um
+above fn, which gives both nets a drawn length of 306.715 um. The cascodes stand upside
+down to make room for vin between the two. The script stops with an error when the two
+lengths differ.
+
+Every ring reaches vss: the rings of each column, and of the followers and sinks, by a
+metal3 path down to the upper side of a tail's ring, and the tails' rings by metal1
+along the lower edge. Each mirror's source rail meets its ring in metal2 at both ends.
+The loads' upper heads are joined in metal1 and reach vdd with the cascodes' gates and
+the followers' drains.
+
+The ports are labelled on metal at the block's edge, in the order of the subcircuit
+line. The inner nets fp, fn, op and on carry net labels for the matching rule.
+
+| port | metal | edge |
+|---|---|---|
+| vdd | metal3 | top |
+| vss | metal1, on tail1's ring | bottom |
+| vin | metal4 | left |
+| vr1, vr2, vr3 | metal3, under each pair's centre | bottom |
+| outp, outn | metal3 | top |
+| ibias | metal3 | bottom |
+| ip1, in1, ip2, in2, ip3, in3 | metal3, under each pair's sources | bottom |
+
+The block is 405.61 um wide and 100.12 um high, 40,610 um2 in Magic's bounding box. The
+three tails set its width.
+
+### Matching intent in a block
+
+In a block several groups share nets: pairs 1 and 3 share their drains fp and fn and
+A's gate vin. A group of blocks/NAME/NAME.match with `pick = "nets"` is therefore
+picked out by its stated nets. A pair or mirror is the diffusion strips that hold at
+least one finger with its drain, gate and source on one device's stated nets, with every
+other gate on those strips. A resistor group names the head nets of its active units in
+`heads`, and is the units inside the least ring hole around those units. With split
+sources the halves of a pair may share a gate net, as cascodes do, or a drain net, as
+followers do. The rule names a block's nets by the block's own labels only, so a
+subcell's port labels name no net.
+
