@@ -12,3 +12,8 @@ commit 0d15fe8. build/ was removed before each run, and each run was timed with
 | `rm -rf build; make -j8` | 14 | 2.6 s |
 
 This release's bound is 3 minutes for `make` from a clean clone.
+
+`make blocks` draws the folder and its seven primitive cells in one Magic run. At commit
+6972e2c on the shared 8-core machine it took 5.2 to 5.7 s in three runs, with
+build/gds/folder.gds and build/mag/folder*.mag removed before each, and
+`rm -rf build; make -j3` took 12.3 s for the seventeen cells and the folder.
