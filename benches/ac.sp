@@ -1,15 +1,18 @@
 * folder ac: differential gain from vin into 100 fF on each output, input at each tap
-.param vt1=1.3 vt2=1.95 vt3=2.6 rtap=20k ibias=10u iref=20u cload=100f
+.param vt1=1.3 vt2=2.0 vt3=2.7 rtap=20k ibias=15u iref=20u cload=100f
 .csparam vt1={vt1} vt2={vt2} vt3={vt3}
 Vdd vdd 0 {vdd}
 .include $ROOT/benches/folder_bias.inc
 
-Vin vin 0 dc {vt1} ac 1
+.param vin0={vt1}
+Vin vin 0 dc {vin0} ac 1
 
-* Newton can leave for a false solution in which a floating res_xhigh_po body sees
-* tens of volts, where the kit's model turns its resistance negative. Starting values
-* at the split sources keep it on the true one.
-.nodeset v(ip1)={vt1-1} v(in1)={vt1-1} v(ip2)={vt2-1} v(in2)={vt2-1} v(ip3)={vt3-1} v(in3)={vt3-1}
+* Newton can settle on a false point with every node near -0.5 V, or in which a
+* floating res_xhigh_po body sees tens of volts, where the kit's model turns its
+* resistance negative. Starting values at the split sources, one Vgs below the higher
+* of the input and the pair's tap, keep it on the true one.
+.nodeset v(ip1)={max(vin0,vt1)-1.1} v(in1)={max(vin0,vt1)-1.1} v(ip2)={max(vin0,vt2)-1.1}
++ v(in2)={max(vin0,vt2)-1.1} v(ip3)={max(vin0,vt3)-1.1} v(in3)={max(vin0,vt3)-1.1}
 Cp outp 0 {cload}
 Cn outn 0 {cload}
 xdut vdd vss vin vr1 vr2 vr3 outp outn ibias ip1 in1 ip2 in2 ip3 in3 folder
@@ -18,14 +21,15 @@ xdut vdd vss vin vr1 vr2 vr3 outp outn ibias ip1 in1 ip2 in2 ip3 in3 folder
 let least = 1e12
 foreach tap 1 2 3
   if $tap = 1
-    alter Vin dc = $&vt1
+    alterparam vin0 = $&vt1
   end
   if $tap = 2
-    alter Vin dc = $&vt2
+    alterparam vin0 = $&vt2
   end
   if $tap = 3
-    alter Vin dc = $&vt3
+    alterparam vin0 = $&vt3
   end
+  reset
   ac dec 40 1e5 1e10
   let gain = abs(v(outp) - v(outn))
   let g0 = gain[0]

@@ -1,5 +1,5 @@
 * folder calibration cost probe: rtl/cal_probe through d_cosim, CPU time and time points of the transient
-.param vt1=1.3 vt2=1.95 vt3=2.6 rtap=20k ibias=10u iref=20u cload=100f
+.param vt1=1.3 vt2=2.0 vt3=2.7 rtap=20k ibias=15u iref=20u cload=100f
 .param os1=4m os2=-7m os3=10m
 * A decision comes 2.5 us after the tap switch that precedes it. The switch kicks the
 * tail bias node, and in runs at a 5 us period the outputs came within 0.1 LSB of their

@@ -1,5 +1,5 @@
 * folder fold: the input ramped slowly over the three taps, crossings and gain at each
-.param vt1=1.3 vt2=1.95 vt3=2.6 rtap=20k ibias=10u iref=20u cload=100f
+.param vt1=1.3 vt2=2.0 vt3=2.7 rtap=20k ibias=15u iref=20u cload=100f
 * The supply rises from zero and the run skips the operating point, which can land on
 * the same false solution.
 Vdd vdd 0 dc {vdd} pwl(0 0 2u {vdd})
@@ -8,13 +8,13 @@ Vdd vdd 0 dc {vdd} pwl(0 0 2u {vdd})
 * A ramp of 10 mV/us stands in for .dc. At a few .dc points Newton leaves for a false
 * solution in which a floating res_xhigh_po body sees tens of volts, where the kit's
 * model turns its resistance negative. The ramp lags the ns time constants by nV.
-Vin vin 0 dc 0.9 pwl(0 0.9 10u 0.9 220u 3.0)
+Vin vin 0 dc 0.9 pwl(0 0.9 10u 0.9 230u 3.1)
 Cp outp 0 {cload}
 Cn outn 0 {cload}
 xdut vdd vss vin vr1 vr2 vr3 outp outn ibias ip1 in1 ip2 in2 ip3 in3 folder
 
 .control
-tran 0.1u 220u 10u 0.1u uic
+tran 0.1u 230u 10u 0.1u uic
 let vod = v(outp) - v(outn)
 
 * Sign changes beyond a 1 uV dead band, counted between neighbours and across one or

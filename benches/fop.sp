@@ -1,13 +1,11 @@
 * folder operating point with the input at the middle tap
-.param vt1=1.3 vt2=1.95 vt3=2.6 rtap=20k ibias=10u iref=20u cload=100f
+.param vt1=1.3 vt2=2.0 vt3=2.7 rtap=20k ibias=15u iref=20u cload=100f
 Vdd vdd 0 {vdd}
 .include $ROOT/benches/folder_bias.inc
 
 Vin vin 0 dc {vt2}
-* Newton can leave for a false solution in which a floating res_xhigh_po body sees
-* tens of volts, where the kit's model turns its resistance negative. Starting values
-* at the split sources keep it on the true one.
-.nodeset v(ip1)={vt1-1} v(in1)={vt1-1} v(ip2)={vt2-1} v(in2)={vt2-1} v(ip3)={vt3-1} v(in3)={vt3-1}
+* the starting values of the ac bench, the input at the middle tap
+.nodeset v(ip1)={vt2-1.1} v(in1)={vt2-1.1} v(ip2)={vt2-1.1} v(in2)={vt2-1.1} v(ip3)={vt3-1.1} v(in3)={vt3-1.1}
 Cp outp 0 {cload}
 Cn outn 0 {cload}
 xdut vdd vss vin vr1 vr2 vr3 outp outn ibias ip1 in1 ip2 in2 ip3 in3 folder

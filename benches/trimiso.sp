@@ -1,5 +1,5 @@
 * folder trim isolation: each pair's trim over its full range, the shift of every crossing
-.param vt1=1.3 vt2=1.95 vt3=2.6 rtap=20k ibias=10u iref=20u cload=100f
+.param vt1=1.3 vt2=2.0 vt3=2.7 rtap=20k ibias=15u iref=20u cload=100f
 
 * The supply rises from zero and the run skips the operating point, and a ramp of
 * 10 mV/us stands in for .dc: both can land on a false solution in which a floating
@@ -8,7 +8,7 @@
 Vdd vdd 0 dc {vdd} pwl(0 0 2u {vdd})
 .include $ROOT/benches/folder_bias.inc
 
-Vin vin 0 dc 0.9 pwl(0 0.9 10u 0.9 220u 3.0)
+Vin vin 0 dc 0.9 pwl(0 0.9 10u 0.9 230u 3.1)
 Cp outp 0 {cload}
 Cn outn 0 {cload}
 xdut vdd vss vin vr1 vr2 vr3 outp outn ibias ip1 in1 ip2 in2 ip3 in3 folder
@@ -21,7 +21,7 @@ xdut vdd vss vin vr1 vr2 vr3 outp outn ibias ip1 in1 ip2 in2 ip3 in3 folder
 set worst = 0
 
 * crossings at code 128
-tran 0.1u 220u 10u 0.1u uic
+tran 0.1u 230u 10u 0.1u uic
 let vod = v(outp) - v(outn)
 
 * A crossing not found reads as 1 kV here and 3 kV below, so its shift fails the row.
@@ -42,7 +42,7 @@ foreach pair 1 2 3
     let inv = 20e-6 * ($side - 1)
     alter Ip$pair dc = $&ipv
     alter In$pair dc = $&inv
-    tran 0.1u 220u 10u 0.1u uic
+    tran 0.1u 230u 10u 0.1u uic
     let vod = v(outp) - v(outn)
     let c1 = 3e3
     let c2 = 3e3

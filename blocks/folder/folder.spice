@@ -30,8 +30,8 @@ XT3B in3 ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=12 m=4
 * cascodes with their gates on vdd, loads, followers
 XCP op vdd fp vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 m=4
 XCN on vdd fn vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 m=4
-XLP vdd op vss sky130_fd_pr__res_xhigh_po_5p73 l=28
-XLN vdd on vss sky130_fd_pr__res_xhigh_po_5p73 l=28
+XLP vdd op vss sky130_fd_pr__res_xhigh_po_5p73 l=18.5
+XLN vdd on vss sky130_fd_pr__res_xhigh_po_5p73 l=18.5
 XFP vdd op outp vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 m=4
 XFN vdd on outn vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 m=4
 .ends

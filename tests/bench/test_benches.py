@@ -102,9 +102,9 @@ def test_ac_fails_without_a_3db_point(tmp_path):
 # fop: the folder's own current, the trim currents taken out
 
 def test_fop_current_by_hand(tmp_path):
-    # 100 uA of load and the 10 uA of ibias; the 60 uA of trim current is not the folder's
+    # 100 uA of load and the 15 uA of ibias; the 60 uA of trim current is not the folder's
     f, log = run("fop.sp", standin.load(100), tmp_path)
-    assert f["idd_ua"] == pytest.approx(110, rel=0.01), log[-2000:]
+    assert f["idd_ua"] == pytest.approx(115, rel=0.01), log[-2000:]
 
 
 def test_fold_touch_from_above_is_no_crossing(tmp_path):
