@@ -12,6 +12,12 @@ import folder_standin as standin  # noqa: E402
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
 
+def taps(deck):
+    """vt1, vt2, vt3 as the deck's .param line sets them"""
+    text = open(os.path.join(ROOT, "benches", deck)).read()
+    return tuple(float(re.search(rf"\bvt{k}=([0-9.]+)", text).group(1)) for k in (1, 2, 3))
+
+
 def run(deck, cell, tmp_path, vdd=3.3):
     """The bench deck as signoff runs it, with a stand-in folder: vdd as a parameter,
     $ROOT as the project, one thread. Returns the figures and the log."""
@@ -61,7 +67,7 @@ def test_fold_touch_from_below_is_no_crossing(tmp_path):
                                          ((500e6, 400e6, 300e6), 300),
                                          ((199e6, 400e6, 500e6), 199)])
 def test_ac_takes_the_least_of_the_taps(freqs, least, tmp_path):
-    f, log = run("ac.sp", standin.poles(freqs), tmp_path)
+    f, log = run("ac.sp", standin.poles(freqs, taps("ac.sp")), tmp_path)
     assert f["f3db_mhz"] == pytest.approx(least, rel=0.01), log[-2000:]
     assert f["gain_tap1"] == pytest.approx(1.2, rel=1e-3)
 
@@ -95,7 +101,7 @@ def test_trimiso_fails_when_a_crossing_is_missing(tmp_path):
 
 def test_ac_fails_without_a_3db_point(tmp_path):
     # a pole at 20 GHz lies past the sweep
-    f, log = run("ac.sp", standin.poles((20e9, 20e9, 20e9)), tmp_path)
+    f, log = run("ac.sp", standin.poles((20e9, 20e9, 20e9), taps("ac.sp")), tmp_path)
     assert f["f3db_mhz"] == 0
 
 

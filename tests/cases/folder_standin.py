@@ -28,7 +28,7 @@ def crossings(roots, scale=1.0, shifts=None):
     return folder(f"Bp outp vss V = 1.5 + ({vod}) / 2\nBn outn vss V = 1.5 - ({vod}) / 2")
 
 
-def poles(freqs, taps=(1.3, 1.95, 2.6), gain=1.2):
+def poles(freqs, taps, gain=1.2):
     """A single pole whose frequency is freqs[k] with the input at taps[k]; the
     resistance follows the input's dc level, which carries no current at dc."""
     import math
