@@ -40,8 +40,9 @@ foreach pair 1 2 3
     * side 1 all of the trim current into ip, side 2 all into in
     let ipv = 20e-6 * (2 - $side)
     let inv = 20e-6 * ($side - 1)
-    alter Ip$pair dc = $&ipv
-    alter In$pair dc = $&inv
+    alterparam ipv$pair = $&ipv
+    alterparam inv$pair = $&inv
+    reset
     tran 0.1u 230u 10u 0.1u uic
     let vod = v(outp) - v(outn)
     let c1 = 3e3
@@ -72,8 +73,8 @@ foreach pair 1 2 3
       end
     end
   end
-  alter Ip$pair dc = 10e-6
-  alter In$pair dc = 10e-6
+  alterparam ipv$pair = 10e-6
+  alterparam inv$pair = 10e-6
   let range = $own1 - $own2
   echo "own_range_mv_$pair = $&range"
 end

@@ -54,7 +54,7 @@ dict set folder::made cas [cirpave::diffpair name folder_cas device nfet_g5v0d10
 dict set folder::made tail [cirpave::mirror name folder_tail device nfet_g5v0d10v5 w 24 l 12 ratio {1 1} unit 2 diode 0]
 dict set folder::made tailb [cirpave::mirror name folder_tailb device nfet_g5v0d10v5 w 24 l 12 ratio {1 2 2} diode 1]
 dict set folder::made sink [cirpave::mirror name folder_sink device nfet_g5v0d10v5 w 4 l 1 ratio {1 1} unit 2 diode 0]
-dict set folder::made rs [cirpave::resistor name folder_rs w 5.73 l 4.5]
+dict set folder::made rs [cirpave::resistor name folder_rs w 5.73 l 4.9]
 dict set folder::made load [cirpave::resrow name folder_load w 5.73 l 18.5 n 2 dummies 1]
 
 cirpave::newcell folder
