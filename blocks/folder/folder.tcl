@@ -45,8 +45,36 @@ proc folder::tie {ports} {
     }
 }
 
-# from a ring's edge to its middle
-set halfring [expr {$cirpave::R(tap_w) / 2.0}]
+# Places a cell with the lower-left corner of its box at x y, and keeps the box by
+# instance name.
+proc folder::place {cell name x y {orient normal}} {
+    variable box
+    set x [cirpave::snap $x]
+    set y [cirpave::snap $y]
+    set ports [cirpave::place cell folder_$cell name $name at [list $x $y] orient $orient]
+    set box($name) [list $x $y [cirpave::snap [expr {$x + [width $cell]}]] [cirpave::snap [expr {$y + [height $cell]}]]]
+    return $ports
+}
+
+# vss: a metal1 bridge at x from the upper ring side of one instance to the lower ring
+# side of the instance above it
+proc folder::bridge {lower upper x} {
+    variable box
+    set half [expr {$cirpave::R(tap_w) / 2.0}]
+    set y1 [expr {[lindex $box($lower) 3] - $half}]
+    set y2 [expr {[lindex $box($upper) 1] + $half}]
+    cirpave::wire layer m1 points [list $x $y1 $x $y2] width $cirpave::R(tap_w)
+}
+
+# vss: a metal1 bridge at y from the right ring side of one instance to the left ring
+# side of the instance on its right
+proc folder::span {left right y} {
+    variable box
+    set half [expr {$cirpave::R(tap_w) / 2.0}]
+    set x1 [expr {[lindex $box($left) 2] - $half}]
+    set x2 [expr {[lindex $box($right) 0] + $half}]
+    cirpave::wire layer m1 points [list $x1 $y $x2 $y] width $cirpave::R(tap_w)
+}
 
 # the primitives
 dict set folder::made pair [cirpave::diffpair name folder_pair device nfet_g5v0d10v5 w 5 l 0.5 pattern {AA BB BB AA} dummies 1 source split]
@@ -59,60 +87,65 @@ dict set folder::made load [cirpave::resrow name folder_load w 5.73 l 18.5 n 2 d
 
 cirpave::newcell folder
 set g $folder::gap
+set halfring [expr {$cirpave::R(tap_w) / 2.0}]
 
-# Metal3 runs up and down on tracks 1 um or more apart, placed by their offset from a
-# column's centre, and metal4 across. Columns: pair 1 over its Rs and tail on the left, pair 2 over the bias mirror in
-# the middle, pair 3 on the right. Over pair 2 the cascodes and over them the loads,
-# with the followers and over them the sinks on the loads' right. The cascodes stand
-# upside down, so that sb lies over sa and fp and fn stand far enough apart for vin
-# between them.
-set columns [list 1 tail 0 2 tailb [expr {[folder::width tail] + $g}] \
-    3 tail [expr {[folder::width tail] + [folder::width tailb] + 2 * $g}]]
-set xc [cirpave::snap [expr {[folder::width tail] + $g + [folder::width tailb] / 2.0}]]
+# The pairs and the cascodes stand in one row along the lower edge, the pairs close
+# together so that fp and fn stay short, each reference gate rail facing the edge that
+# holds its port. Over the row run fp and fn, then each pair's Rs, then the tails in
+# three rows, tail2 nearest: every pair's sources rise straight to its tail. The
+# tails end on the left of the cascodes' column, which holds the followers and the
+# loads, with the sinks on the followers' right. Metal3 runs up and down and metal4
+# across.
+set xtails [folder::width tailb]
+set pitch [expr {[folder::width pair] + $g}]
+# in3's riser, 2.5 um right of pair 3's centre, lands on tail3's rails
+set centre(3) [cirpave::snap [expr {$xtails - 4.0}]]
+foreach i {1 2} { set centre($i) [cirpave::snap [expr {$centre(3) - (3 - $i) * $pitch}]] }
+set xc [cirpave::snap [expr {$xtails + $g + [folder::width load] / 2.0}]]
+set xsink [expr {$xc + [folder::width pair] / 2.0 + $g}]
 
-# rows, bottom up
-set ytail 0
-set yrs [expr {[folder::height tail] + $g}]
-set ypair [expr {$yrs + [folder::height rs] + $g}]
+# rows, bottom up; vin's bus runs under the pairs
+set yvin 1.25
+set ypair 2.5
 set ychannel [expr {$ypair + [folder::height pair]}]
-set ycas [expr {$ychannel + 6.0}]
-set yload [expr {$ycas + [folder::height cas] + $g}]
-set ysink [expr {$yload + [folder::height pair] + $g}]
-set xf [expr {$xc + [folder::width load] / 2.0 + $g + [folder::width pair] / 2.0}]
-
-# bottom: tails, Rs, pairs
-foreach {i tcell x} $columns {
-    set c [cirpave::snap [expr {$x + [folder::width $tcell] / 2.0}]]
-    set centre($i) $c
-    set T($i) [cirpave::place cell folder_$tcell name tail$i at [list $x $ytail]]
-    set R($i) [cirpave::place cell folder_rs name rs$i at [list [expr {$c - [folder::width rs] / 2.0}] $yrs]]
-    set P($i) [cirpave::place cell folder_pair name pair$i at [list [expr {$c - [folder::width pair] / 2.0}] $ypair]]
-}
-
-# top: cascodes, loads, followers, sinks
-set C [cirpave::place cell folder_cas name cascode at [list [expr {$xc - [folder::width cas] / 2.0}] $ycas] orient upsidedown]
-set L [cirpave::place cell folder_load name load at [list [expr {$xc - [folder::width load] / 2.0}] $yload]]
-set F [cirpave::place cell folder_pair name follower at [list [expr {$xf - [folder::width pair] / 2.0}] $yload]]
-set S [cirpave::place cell folder_sink name sink at [list [expr {$xf - [folder::width sink] / 2.0}] $ysink]]
-set top [expr {max($yload + [folder::height load], $ysink + [folder::height sink])}]
+set yfp [expr {$ychannel + 1.0}]
+set yfn [expr {$yfp + 3.8}]
+set yrs [expr {$yfn + 1.5}]
+set yfol $yrs
+set yload [expr {$yfol + [folder::height pair] + $g}]
+set ytail(2) [expr {$yrs + [folder::height rs] + $g}]
+set ytail(3) [expr {$ytail(2) + [folder::height tailb] + $g}]
+set ytail(1) [expr {$ytail(3) + [folder::height tail] + $g}]
+set top [expr {$ytail(1) + [folder::height tail]}]
 set bottom 0.25
 
-# each pair's sources down through its Rs to its tail and the block's lower edge
+set T(2) [folder::place tailb tail2 0 $ytail(2)]
+foreach i {3 1} { set T($i) [folder::place tail tail$i [expr {$xtails - [folder::width tail]}] $ytail($i)] }
 foreach i {1 2 3} {
     set c $centre($i)
-    set sa [cirpave::lookup $P($i) sa]
-    set sb [cirpave::lookup $P($i) sb]
-    folder::riser $sa [expr {$c - 1.5}] $bottom
-    folder::riser $sb [expr {$c + 1.5}] $bottom
-    folder::tap [cirpave::lookup $R($i) a] [expr {$c - 1.5}]
-    folder::tap [cirpave::lookup $R($i) b] [expr {$c + 1.5}]
-    if {$i == 2} {
-        # pair 2: A's source in2 on the bias mirror's A, B's source ip2 on its B
-        folder::tap [cirpave::lookup $T($i) da] [expr {$c - 1.5}]
-        folder::tap [cirpave::lookup $T($i) db] [expr {$c + 1.5}]
-    } else {
-        folder::tap [cirpave::lookup $T($i) dr] [expr {$c - 1.5}]
-        folder::tap [cirpave::lookup $T($i) da] [expr {$c + 1.5}]
+    set P($i) [folder::place pair pair$i [expr {$c - [folder::width pair] / 2.0}] $ypair]
+    set R($i) [folder::place rs rs$i [expr {$c - [folder::width rs] / 2.0}] $yrs]
+}
+set C [folder::place cas cascode [expr {$xc - [folder::width cas] / 2.0}] $ypair]
+set F [folder::place pair follower [expr {$xc - [folder::width pair] / 2.0}] $yfol]
+set L [folder::place load load [expr {$xc - [folder::width load] / 2.0}] $yload]
+set S [folder::place sink sink $xsink $yfol]
+set right [lindex $folder::box(sink) 2]
+
+# Each pair's sources on straight metal3 paths from their ports on the lower edge up
+# through its Rs to its tail's rails; pair 1's and pair 3's pass over tail2.
+foreach i {1 2 3} {
+    set c $centre($i)
+    set xa [expr {$c - 2.5}]
+    set xb [expr {$c + 2.5}]
+    # pair 2: A's source in2 on the bias mirror's A, B's source ip2 on its B
+    set rails [expr {$i == 2 ? {da db} : {dr da}}]
+    foreach x [list $xa $xb] source {sa sb} head {a b} rail $rails {
+        set r [cirpave::lookup $T($i) $rail]
+        cirpave::wire layer m3 points [list $x $bottom $x [folder::y $r]]
+        folder::tap [cirpave::lookup $P($i) $source] $x
+        folder::tap [cirpave::lookup $R($i) $head] $x
+        folder::tap $r $x
     }
     # reference input down to the lower edge
     folder::riser [cirpave::lookup $P($i) gb] $c $bottom
@@ -120,117 +153,129 @@ foreach i {1 2 3} {
 }
 folder::tie $S
 
-# vss: the rings of each column, and of the followers and sinks, on a path down to
-# the upper side of a tail's ring; the tails' rings joined along the lower edge. Pair
-# 2's column has a path on each side, as fp and fn pass it alike.
-foreach {c i rings} [list \
-        [expr {$centre(1) - 3.0}] 1 [list $R(1) $P(1)] \
-        [expr {$centre(2) - 3.0}] 2 [list $R(2) $P(2) $C $L] \
-        [expr {$centre(2) + 3.0}] 2 [list $R(2) $P(2) $C $L] \
-        [expr {$centre(3) - 3.0}] 3 [list $R(3) $P(3)] \
-        [expr {$xf - 3.0}] 2 [list $F $S]] {
-    set tailtop [expr {$ytail + [folder::height [lindex $columns [expr {3 * $i - 2}]]] - $halfring}]
-    cirpave::via at [list $c $tailtop] from m1 to m3
-    cirpave::wire layer m3 points [list $c $tailtop $c [folder::y [cirpave::lookup [lindex $rings end] vss]]]
-    foreach r $rings { folder::tap [cirpave::lookup $r vss] $c }
+# vss: the rings joined by metal1 bridges across the gaps
+folder::span pair1 pair2 [expr {$ypair + $halfring}]
+folder::span pair2 pair3 [expr {$ypair + $halfring}]
+folder::span pair3 cascode [expr {$ypair + $halfring}]
+set half [expr {[folder::width pair] / 2.0 - $halfring}]
+foreach {lower upper} {cascode follower follower load} {
+    foreach dx [list -$half $half] { folder::bridge $lower $upper [expr {$xc + $dx}] }
 }
-foreach {a b} {1 2 2 3} {
-    set ra [cirpave::lookup $T($a) vss]
-    set rb [cirpave::lookup $T($b) vss]
-    cirpave::wire layer m1 points [list [expr {[lindex $ra 4] - $halfring}] [folder::y $ra] [expr {[lindex $rb 2] + $halfring}] [folder::y $rb]] \
-        width $cirpave::R(tap_w)
+folder::span follower sink [expr {$yfol + $halfring}]
+folder::span tail2 load [expr {$ytail(2) + $halfring}]
+set half [expr {[folder::width rs] / 2.0 - $halfring}]
+foreach i {1 2 3} {
+    foreach dx [list -$half $half] { folder::bridge rs$i tail2 [expr {$centre($i) + $dx}] }
 }
+set xbias [expr {$xtails - 60.0}]
+folder::bridge tail2 tail3 [expr {$xbias - 20.0}]
+folder::bridge tail3 tail1 [expr {$xbias - 20.0}]
 
-# ibias: the tails' gates on metal4, the sinks' gate by metal3 up the followers' right
-set yb [folder::y [cirpave::lookup $T(1) g]]
-set xbias [expr {$xf + 9.0}]
-set xs [list [expr {$centre(1) + 5.0}] $xbias [expr {$centre(3) - 5.0}]]
-foreach i {1 2 3} x $xs { cirpave::via at [folder::on [cirpave::lookup $T($i) g] $x] from m1 to m4 }
-cirpave::wire layer m4 points [list [lindex $xs 0] $yb [lindex $xs end] $yb]
+# ibias: the tails' gates on a metal3 path up to the upper edge; the sinks' gate from
+# tail2's by metal4 over the loads and metal3 down on their right
+set g2 [cirpave::lookup $T(2) g]
+cirpave::via at [folder::on $g2 $xbias] from m1 to m3
+cirpave::wire layer m3 points [list $xbias [folder::y $g2] $xbias [expr {$top - 0.25}]]
+foreach i {3 1} { folder::tap [cirpave::lookup $T($i) g] $xbias }
+# tail1's gate lies under 1 um from the upper edge: a path as wide as the port from
+# the via to the port leaves no notch under the metal3 space between their pads
+set g1 [folder::y [cirpave::lookup $T(1) g]]
+cirpave::wire layer m3 points [list $xbias $g1 $xbias [expr {$top - 0.25}]] width 0.5
 set sg [cirpave::lookup $S g]
-cirpave::wire layer m3 points [list $xbias $bottom $xbias [folder::y $sg] [expr {$xf + 4.0}] [folder::y $sg]]
-folder::tap $sg [expr {$xf + 4.0}]
+set xsg [expr {$xsink + 10.5}]
+set xg2 [expr {[lindex $g2 4] - 0.5}]
+cirpave::via at [folder::on $g2 $xg2] from m1 to m4
+cirpave::wire layer m4 points [list $xg2 [folder::y $g2] $xsg [folder::y $g2]]
+cirpave::via at [list $xsg [folder::y $g2]] from m3 to m4
+cirpave::wire layer m3 points [list $xsg [folder::y $g2] $xsg [folder::y $sg]]
+folder::tap $sg $xsg
 
-# fn, vin and fp on metal4 over the pairs, vin in the middle so that it couples to
-# both alike. fp stands above fn by the amount that gives both the same length: fp
-# reaches two da rails and a db rail, fn two db rails and a da rail, and their risers
-# end on the cascodes' sa and sb.
-set yfn [expr {$ychannel + 1.4}]
-set dpair [expr {[folder::y [cirpave::lookup $P(1) da]] - [folder::y [cirpave::lookup $P(1) db]]}]
-set dcas [expr {[folder::y [cirpave::lookup $C sa]] - [folder::y [cirpave::lookup $C sb]]}]
-set yfp [cirpave::snap [expr {$yfn + ($dpair - $dcas) / 2.0}]]
-set yvin [cirpave::snap [expr {($yfn + $yfp) / 2.0}]]
-# a via's pad on one bus and the path beside it keep the metal4 space
-if {$yfp - $yvin < 0.7 || $yvin - $yfn < 0.7} { error "folder: fn, vin and fp stand at $yfn, $yvin and $yfp um" }
-
+# vin: a metal4 bus along the lower edge, up to each pair's gate rail on both sides,
+# so that vin passes fp's drops and fn's alike
 foreach i {1 2 3} {
     set ga [cirpave::lookup $P($i) ga]
-    folder::riser $ga $centre($i) $yvin
-    cirpave::via at [list $centre($i) $yvin] from m3 to m4
+    foreach dx {-3.75 3.75} {
+        set x [expr {$centre($i) + $dx}]
+        cirpave::via at [folder::on $ga $x] from m1 to m4
+        cirpave::wire layer m4 points [list $x [folder::y $ga] $x $yvin]
+    }
 }
-cirpave::wire layer m4 points [list 0.25 $yvin [expr {$centre(3) + 4.0}] $yvin]
+cirpave::wire layer m4 points [list 0.25 $yvin [expr {$centre(3) + 3.75}] $yvin]
 
-set length [dict create fp 0 fn 0]
-foreach {net y} [list fp $yfp fn $yfn] {
-    set left [expr {$centre(1) + ($net eq "fp" ? -4.0 : 4.0)}]
-    set right [expr {$centre(3) + ($net eq "fp" ? -4.0 : 4.0)}]
-    cirpave::wire layer m4 points [list $left $y $right $y]
-    dict set length $net [expr {[dict get $length $net] + $right - $left}]
-}
+# fp and fn on metal4 over the row, fn 3.8 um over fp, each pair's drains on metal3
+# drops that are mirror images about its centre, fp's on the left. Pair 2's drains
+# are crossed, so fp reaches two da rails, which lie high in the pairs, and a db
+# rail, and fn the reverse. The drops onto the cascodes' sources stand equally far
+# on either side of the column's centre, by the amount that gives both nets the
+# same length.
+set vertical [dict create fp 0 fn 0]
 foreach i {1 2 3} {
-    # pair 2's drains are crossed
     set rails [expr {$i == 2 ? {fp db fn da} : {fp da fn db}}]
     foreach {net rail} $rails {
-        set x [expr {$centre($i) + ($net eq "fp" ? -4.0 : 4.0)}]
+        set x [expr {$centre($i) + ($net eq "fp" ? -5.0 : 5.0)}]
         set y [expr {$net eq "fp" ? $yfp : $yfn}]
-        dict set length $net [expr {[dict get $length $net] + [folder::riser [cirpave::lookup $P($i) $rail] $x $y]}]
+        dict set vertical $net [expr {[dict get $vertical $net] + [folder::riser [cirpave::lookup $P($i) $rail] $x $y]}]
         cirpave::via at [list $x $y] from m3 to m4
     }
 }
-foreach {net rail dx} {fp sa -2.0 fn sb 2.0} {
-    set y [expr {$net eq "fp" ? $yfp : $yfn}]
-    dict set length $net [expr {[dict get $length $net] + [folder::riser [cirpave::lookup $C $rail] [expr {$xc + $dx}] $y]}]
-    cirpave::via at [list [expr {$xc + $dx}] $y] from m3 to m4
+foreach {net rail y} [list fp sa $yfp fn sb $yfn] {
+    dict set vertical $net [expr {[dict get $vertical $net] + $y - [folder::y [cirpave::lookup $C $rail]]}]
+}
+# fp's bus runs from pair 1's drop at c1 - 5 to xc + a, fn's from c1 + 5 to xc - a
+set a [cirpave::snap [expr {([dict get $vertical fn] - [dict get $vertical fp] - 10.0) / 2.0}]]
+if {$a < 2.0 || $a > 6.0} { error "folder: the cascodes' drops would stand $a um from their centre" }
+set length [dict create]
+foreach {net rail dx y} [list fp sa $a $yfp fn sb -$a $yfn] {
+    set x [expr {$xc + $dx}]
+    folder::riser [cirpave::lookup $C $rail] $x $y
+    cirpave::via at [list $x $y] from m3 to m4
+    set start [expr {$centre(1) + ($net eq "fp" ? -5.0 : 5.0)}]
+    cirpave::wire layer m4 points [list $start $y $x $y]
+    dict set length $net [expr {[dict get $vertical $net] + $x - $start}]
 }
 if {abs([dict get $length fp] - [dict get $length fn]) > 0.001} {
     error "folder: fp is [dict get $length fp] um long and fn [dict get $length fn] um"
 }
 
-# op and on from the cascodes' drains through the loads' lower heads, then on metal4
-# over the loads to the followers' gates
-set yop [expr {$yload + 3.5}]
-foreach {net drain head gate dx y} [list op da b1 ga -1.0 $yop on db b2 gb 1.0 [expr {$yop + 1.0}]] {
-    folder::riser [cirpave::lookup $C $drain] [expr {$xc + $dx}] $y
-    folder::tap [cirpave::lookup $L $head] [expr {$xc + $dx}]
-    folder::riser [cirpave::lookup $F $gate] [expr {$xf + $dx}] $y
-    foreach x [list [expr {$xc + $dx}] [expr {$xf + $dx}]] { cirpave::via at [list $x $y] from m3 to m4 }
-    cirpave::wire layer m4 points [list [expr {$xc + $dx}] $y [expr {$xf + $dx}] $y]
+# op and on straight up from the cascodes' drains through the followers' gates to the
+# loads' lower heads. op, which limits the middle tap's bandwidth, takes the
+# followers' B gate, whose rail is the shorter.
+foreach {drain gate head dx} {da gb b2 1.0 db ga b1 -3.0} {
+    set x [expr {$xc + $dx}]
+    set h [cirpave::lookup $L $head]
+    folder::riser [cirpave::lookup $C $drain] $x [folder::y $h]
+    folder::tap [cirpave::lookup $F $gate] $x
+    folder::tap $h $x
 }
 
-# vdd: cascode gates, the loads' upper heads joined in metal1, and on metal4 over the
-# loads' upper heads the followers' drains
+# vdd from the lower edge up the column: the cascodes' gates, the followers' drains
+# and the loads' upper heads joined in metal1
+set xvdd [expr {$xc - 1.0}]
 set a1 [cirpave::lookup $L a1]
 set a2 [cirpave::lookup $L a2]
 cirpave::wire layer m1 points [list [folder::x $a1] [folder::y $a1] [folder::x $a2] [folder::y $a2]] width 1.0
-folder::riser [cirpave::lookup $C ga] $xc [expr {$top - 0.25}]
-folder::tap [cirpave::lookup $C gb] $xc
-cirpave::via at [list $xc [folder::y $a1]] from m3 to m1
-set yvdd [folder::y $a1]
-folder::riser [cirpave::lookup $F db] $xf $yvdd
-folder::tap [cirpave::lookup $F da] $xf
-foreach x [list $xc $xf] { cirpave::via at [list $x $yvdd] from m3 to m4 }
-cirpave::wire layer m4 points [list $xc $yvdd $xf $yvdd]
+cirpave::wire layer m3 points [list $xvdd $bottom $xvdd [folder::y $a1]]
+foreach port [list [cirpave::lookup $C gb] [cirpave::lookup $C ga] [cirpave::lookup $F db] [cirpave::lookup $F da] $a1] {
+    folder::tap $port $xvdd
+}
 
-# outputs: followers' sources and sinks' drains, up to the upper edge
-folder::riser [cirpave::lookup $F sa] [expr {$xf - 2.0}] [expr {$top - 0.25}]
-folder::tap [cirpave::lookup $S dr] [expr {$xf - 2.0}]
-folder::riser [cirpave::lookup $F sb] [expr {$xf + 2.0}] [expr {$top - 0.25}]
-folder::tap [cirpave::lookup $S da] [expr {$xf + 2.0}]
+# outputs: the followers' sources across to the sinks' drains in metal2, then out to
+# the right edge
+set xjog [expr {($xc + [folder::width pair] / 2.0 + $xsink) / 2.0}]
+foreach {net source drain} {outn sa dr outp sb da} {
+    set ys [folder::y [cirpave::lookup $F $source]]
+    set d [cirpave::lookup $S $drain]
+    set yd [folder::y $d]
+    cirpave::wire layer m2 points [list [expr {$xc + 6.0}] $ys $xjog $ys $xjog $yd [expr {$xsink + 1.2}] $yd] width 0.3
+    set xend [expr {[lindex $d 4] - 0.3}]
+    folder::tap $d $xend
+    cirpave::wire layer m3 points [list $xend $yd [expr {$right - 0.25}] $yd]
+    set yout($net) $yd
+}
 
 # inner nets named for the matching rule
-foreach {net x y} [list fp [expr {$xc - 2.0}] [expr {$yfp + 0.8}] fn [expr {$xc + 2.0}] [expr {$yfn + 0.8}] \
-        op [expr {$xc - 1.0}] [expr {$ycas + [folder::height cas] + 1.5}] \
-        on [expr {$xc + 1.0}] [expr {$ycas + [folder::height cas] + 1.5}]] {
+foreach {net x y} [list fp [expr {$xc + $a}] [expr {$yfp - 0.6}] fn [expr {$xc - $a}] [expr {$yfn - 0.6}] \
+        op [expr {$xc + 1.0}] [expr {$yfol - 0.6}] on [expr {$xc - 3.0}] [expr {$yfol - 0.6}]] {
     cirpave::netlabel name $net layer m3 box [list [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]]
 }
 
@@ -238,17 +283,17 @@ foreach {net x y} [list fp [expr {$xc - 2.0}] [expr {$yfp + 0.8}] fn [expr {$xc 
 proc folder::edge {name layer x y args} {
     cirpave::port name $name layer $layer box [list [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]] {*}$args
 }
-folder::edge vdd m3 $xc [expr {$top - 0.25}] use power
-lassign [cirpave::lookup $T(1) vss] _ _ x1 y1 x2 y2
-cirpave::port name vss layer m1 box [list [expr {$x1 + 1.0}] $y1 [expr {$x1 + 2.0}] $y2] use ground
+folder::edge vdd m3 $xvdd $bottom use power
+lassign [cirpave::lookup $T(2) vss] _ _ x1 y1 x2 y2
+cirpave::port name vss layer m1 box [list $x1 $y1 [expr {$x1 + 1.0}] $y2] use ground
 folder::edge vin m4 0.25 $yvin class input
 foreach i {1 2 3} { folder::edge vr$i m3 $centre($i) $bottom class input }
-folder::edge outp m3 [expr {$xf - 2.0}] [expr {$top - 0.25}] class output
-folder::edge outn m3 [expr {$xf + 2.0}] [expr {$top - 0.25}] class output
-folder::edge ibias m3 $xbias $bottom class input
+folder::edge outp m3 [expr {$right - 0.25}] $yout(outp) class output
+folder::edge outn m3 [expr {$right - 0.25}] $yout(outn) class output
+folder::edge ibias m3 $xbias [expr {$top - 0.25}] class input
 foreach i {1 2 3} {
     # pair 2's sources are swapped onto the ports
-    set p [expr {$i == 2 ? 1.5 : -1.5}]
+    set p [expr {$i == 2 ? 2.5 : -2.5}]
     folder::edge ip$i m3 [expr {$centre($i) + $p}] $bottom
     folder::edge in$i m3 [expr {$centre($i) - $p}] $bottom
 }
