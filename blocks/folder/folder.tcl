@@ -3,6 +3,9 @@ namespace eval folder {
     variable gap 3.0
     # the primitives drawn, by short name
     variable made [dict create]
+    # placed instances' boxes, by instance name
+    variable box
+    array set box {}
 }
 
 proc folder::width {cell} { variable made; dict get $made $cell width }
@@ -47,11 +50,11 @@ proc folder::tie {ports} {
 
 # Places a cell with the lower-left corner of its box at x y, and keeps the box by
 # instance name.
-proc folder::place {cell name x y {orient normal}} {
+proc folder::place {cell name x y} {
     variable box
     set x [cirpave::snap $x]
     set y [cirpave::snap $y]
-    set ports [cirpave::place cell folder_$cell name $name at [list $x $y] orient $orient]
+    set ports [cirpave::place cell folder_$cell name $name at [list $x $y]]
     set box($name) [list $x $y [cirpave::snap [expr {$x + [width $cell]}]] [cirpave::snap [expr {$y + [height $cell]}]]]
     return $ports
 }
@@ -167,12 +170,13 @@ set half [expr {[folder::width rs] / 2.0 - $halfring}]
 foreach i {1 2 3} {
     foreach dx [list -$half $half] { folder::bridge rs$i tail2 [expr {$centre($i) + $dx}] }
 }
-set xbias [expr {$xtails - 60.0}]
-folder::bridge tail2 tail3 [expr {$xbias - 20.0}]
-folder::bridge tail3 tail1 [expr {$xbias - 20.0}]
+folder::bridge tail2 tail3 [expr {$xtails - 80.0}]
+folder::bridge tail3 tail1 [expr {$xtails - 80.0}]
 
-# ibias: the tails' gates on a metal3 path up to the upper edge; the sinks' gate from
-# tail2's by metal4 over the loads and metal3 down on their right
+# ibias: the tails' gates on a metal3 path up to the upper edge, far from the sources'
+# paths; the sinks' gate from tail2's by metal4 over the loads and metal3 down on their
+# right
+set xbias [expr {$xtails - 60.0}]
 set g2 [cirpave::lookup $T(2) g]
 cirpave::via at [folder::on $g2 $xbias] from m1 to m3
 cirpave::wire layer m3 points [list $xbias [folder::y $g2] $xbias [expr {$top - 0.25}]]

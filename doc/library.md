@@ -369,50 +369,75 @@ its own ptap ring.
 | cell | command | placed as |
 |---|---|---|
 | folder_pair | diffpair w 5 l 0.5 `{AA BB BB AA}`, source split | pair1, pair2, pair3, follower |
-| folder_cas | diffpair w 4 l 0.5 `{AA BB BB AA}`, source split | cascode, upside down |
+| folder_cas | diffpair w 4 l 0.5 `{AA BB BB AA}`, source split | cascode |
 | folder_tail | mirror w 24 l 12 ratio `{1 1}` unit 2, diode 0 | tail1, tail3 |
 | folder_tailb | mirror w 24 l 12 ratio `{1 2 2}`, diode 1 | tail2, the bias diode with pair 2's tails |
 | folder_sink | mirror w 4 l 1 ratio `{1 1}` unit 2, diode 0 | sink |
 | folder_rs | resistor w 5.73 l 4.5 | rs1, rs2, rs3 |
-| folder_load | resrow w 5.73 l 28 n 2, one dummy at each end | load |
+| folder_load | resrow w 5.73 l 18.5 n 2, one dummy at each end | load |
 
-The three pairs stand in one row at one orientation, each over its Rs and its tail
-mirror, in three columns. Pair 2 stands in the middle column over the bias mirror, and
-pairs 1 and 3 stand at equal distances on its two sides. The cascodes stand over pair 2,
-and the loads over the cascodes. The followers stand on the loads' right, with the sinks
-over them. Neighbouring rings keep 3 um apart for the wiring.
+Every instance stands as drawn, and neighbouring rings keep at least 3 um apart. The
+three pairs stand side by side in one row along the lower edge, pair 1 on the left, with
+the cascodes at the row's right end. Each pair's Rs stands over it, above the channel
+that holds fp and fn. The tails stand over the Rs in three rows of their own, tail2
+lowest, then tail3, then tail1, all ending on one line on the right. The followers stand
+over the cascodes and the loads over the followers, in a column on the tails' right,
+with the sinks on the followers' right.
+
+| row, bottom up | instances |
+|---|---|
+| 1 | pair1, pair2, pair3, cascode |
+| 2 | rs1, rs2, rs3, follower, sink |
+| 3 | tail2, load |
+| 4 | tail3 |
+| 5 | tail1 |
 
 Metal3 runs up and down and metal4 across, so the wiring crosses every cell, whose own
-metal ends at metal2. Three metal4 buses run over the pairs, fn lowest, then vin, then
-fp, so that vin couples to fp and fn alike. Each pair's drains reach fp and fn on
-metal3 drops that are mirror images about the pair's centre, and the risers to the
-cascodes are mirror images about the middle column. Pair 2's drains are crossed, so fp
-reaches two da rails and one db rail, and fn the reverse. fp therefore runs 2.375 um
-above fn, which gives both nets a drawn length of 306.715 um. The cascodes stand upside
-down to make room for vin between the two. The script stops with an error when the two
-lengths differ.
+metal ends at metal2. Each pair's sources run on two straight metal3 paths from their
+ports on the lower edge up through the pair's sa and sb rails and its Rs to its tail's
+rails. The sources of pairs 1 and 3 pass over tail2 on the way, and pair 1's over tail3
+too. Each reference gate rail lies at the pair's lower side, so vr1, vr2 and vr3 reach
+the lower edge on 3.2 um of metal3. vin runs on a metal4 bus along the lower edge and
+rises to each pair's gate rail on both sides of the pair's centre.
 
-Every ring reaches vss: the rings of each column, and of the followers and sinks, by a
-metal3 path down to the upper side of a tail's ring, and the tails' rings by metal1
-along the lower edge. Each mirror's source rail meets its ring in metal2 at both ends.
-The loads' upper heads are joined in metal1 and reach vdd with the cascodes' gates and
-the followers' drains.
+fp and fn run on metal4 over the row of pairs, fn 3.8 um above fp. vin stays under the
+row and meets them only where its rises cross the pairs' drain rails. Each pair's drains
+reach them on metal3 drops that are mirror images about the pair's centre. Pair 2's
+drains are crossed, so fp reaches two da rails and one db rail, and fn the reverse. The
+drops onto the cascodes' sources stand 4.975 um on either side of the column's centre,
+the distance that gives both nets a drawn length of 82.31 um. The script stops with an
+error when the two lengths differ.
+
+op and on run straight up from the cascodes' drains through the followers' gate rails to
+the loads' lower heads. op takes the followers' B gate, whose rail spans the two middle
+tokens only, and on the A gate, whose rail spans the row. op limits the bandwidth at the
+middle tap, where pair 1's A half carries all the pair's current and passes vin through
+its source capacitance into fp. The followers' sources reach the sinks' drains in metal2
+across the gap between them.
+
+Every ring reaches vss through metal1 bridges across the gaps between rings. Each
+mirror's source rail meets its ring in metal2 at both ends. vdd rises from the lower
+edge through the column to the cascodes' gates, the followers' drains and the loads'
+upper heads, which are joined in metal1. ibias joins the tails' gates on a metal3 path
+up to the upper edge, and reaches the sinks' gate by metal4 over the loads and metal3
+down on their right.
 
 The ports are labelled on metal at the block's edge, in the order of the subcircuit
 line. The inner nets fp, fn, op and on carry net labels for the matching rule.
 
 | port | metal | edge |
 |---|---|---|
-| vdd | metal3 | top |
-| vss | metal1, on tail1's ring | bottom |
+| vdd | metal3, under the column | bottom |
+| vss | metal1, on tail2's ring | left |
 | vin | metal4 | left |
 | vr1, vr2, vr3 | metal3, under each pair's centre | bottom |
-| outp, outn | metal3 | top |
-| ibias | metal3 | bottom |
+| outp, outn | metal3, at the sinks' drain rails | right |
+| ibias | metal3 | top |
 | ip1, in1, ip2, in2, ip3, in3 | metal3, under each pair's sources | bottom |
 
-The block is 405.61 um wide and 100.12 um high, 40,610 um2 in Magic's bounding box. The
-three tails set its width.
+The block is 190.845 um wide and 114.86 um high, 21,920 um2 in Magic's bounding box.
+Its width is set by tail2 and the sinks, and its height by the row of pairs and the three
+rows of tails.
 
 ### Matching intent in a block
 
