@@ -97,7 +97,7 @@ test folder-devices "Magic extracts the schematic's fingers of each kind, and 40
     set want [lindex [folder_schematic $folder_spice] 1]
     dict set want shorted [expr {5 * 3 * 2 + 4 * 2 + 2}]
     list [folder_sorted $got] [folder_sorted $want]
-} -result [lrepeat 2 {shorted 40 {sky130_fd_pr__nfet_g5v0d10v5 w=24 l=12} 26 {sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5} 8 {sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1} 8 {sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5} 32 {sky130_fd_pr__res_xhigh_po_5p73 l=18.5} 2 {sky130_fd_pr__res_xhigh_po_5p73 l=4.5} 3}]
+} -result [lrepeat 2 {shorted 40 {sky130_fd_pr__nfet_g5v0d10v5 w=24 l=12} 26 {sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5} 8 {sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1} 8 {sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5} 32 {sky130_fd_pr__res_xhigh_po_5p73 l=18.5} 2 {sky130_fd_pr__res_xhigh_po_5p73 l=4.9} 3}]
 
 test folder-kinds-control "a finger left out, a size changed and a dummy are told apart" -body {
     set devs {

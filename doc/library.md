@@ -373,7 +373,7 @@ its own ptap ring.
 | folder_tail | mirror w 24 l 12 ratio `{1 1}` unit 2, diode 0 | tail1, tail3 |
 | folder_tailb | mirror w 24 l 12 ratio `{1 2 2}`, diode 1 | tail2, the bias diode with pair 2's tails |
 | folder_sink | mirror w 4 l 1 ratio `{1 1}` unit 2, diode 0 | sink |
-| folder_rs | resistor w 5.73 l 4.5 | rs1, rs2, rs3 |
+| folder_rs | resistor w 5.73 l 4.9 | rs1, rs2, rs3 |
 | folder_load | resrow w 5.73 l 18.5 n 2, one dummy at each end | load |
 
 Every instance stands as drawn, and neighbouring rings keep at least 3 um apart. The
