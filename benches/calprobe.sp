@@ -11,7 +11,8 @@
 * a false solution in which a floating res_xhigh_po body sees tens of volts.
 Vdd vdd 0 dc {vdd} pwl(0 0 2u {vdd})
 Vss vss 0 0
-Iib vdd ibias {ibias}
+* currents that follow the supply, as in benches/folder_bias.inc
+Bib vdd ibias I = {ibias} * min(max(v(vdd) / {vdd}, 0), 1)
 
 * taps through the ladder's tap resistance
 Vt1 t1 0 {vt1}
@@ -67,12 +68,12 @@ Bcode2 code2 0 v=128*v(vb7)+64*v(vb6)+32*v(vb5)+16*v(vb4)+8*v(vb3)+4*v(vb2)+2*v(
 Bcode3 code3 0 v=128*v(vd7)+64*v(vd6)+32*v(vd5)+16*v(vd4)+8*v(vd3)+4*v(vd2)+2*v(vd1)+v(vd0)
 
 * ideal trim DACs: code/256 of Iref into ip, the rest into in
-Bp1 vdd ip1 i={iref}*v(code1)/256
-Bn1 vdd in1 i={iref}*(1-v(code1)/256)
-Bp2 vdd ip2 i={iref}*v(code2)/256
-Bn2 vdd in2 i={iref}*(1-v(code2)/256)
-Bp3 vdd ip3 i={iref}*v(code3)/256
-Bn3 vdd in3 i={iref}*(1-v(code3)/256)
+Bp1 vdd ip1 i={iref}*v(code1)/256 * min(max(v(vdd) / {vdd}, 0), 1)
+Bn1 vdd in1 i={iref}*(1-v(code1)/256) * min(max(v(vdd) / {vdd}, 0), 1)
+Bp2 vdd ip2 i={iref}*v(code2)/256 * min(max(v(vdd) / {vdd}, 0), 1)
+Bn2 vdd in2 i={iref}*(1-v(code2)/256) * min(max(v(vdd) / {vdd}, 0), 1)
+Bp3 vdd ip3 i={iref}*v(code3)/256 * min(max(v(vdd) / {vdd}, 0), 1)
+Bn3 vdd in3 i={iref}*(1-v(code3)/256) * min(max(v(vdd) / {vdd}, 0), 1)
 
 * input switches, select 0 1 2 for taps 1 2 3
 Be1 e1 0 v=(1-v(vs1))*(1-v(vs0))

@@ -51,9 +51,9 @@ the latched codes at done and a reset in mid-run.
 ## The bench
 
 benches/calprobe.sp holds the folder (`cell = "folder"`) as the ac and fold benches
-feed it: taps of 1.3, 1.95 and 2.6 V through 20 kOhm, 10 uA into ibias, 100 fF on each
-output and a supply that rises from zero with `uic`. The bench's own elements are
-ideal.
+feed it: taps of 1.3, 2.0 and 2.7 V through 20 kOhm, 15 uA into ibias, 100 fF on each
+output and a supply that rises from zero with `uic`. The bias and trim currents follow
+the supply. The bench's own elements are ideal.
 
 | element | in the bench |
 |---|---|
@@ -96,14 +96,20 @@ ground is on a false solution, and it prints an error and no figure.
 
 ## Figures
 
-All figures are for the folder's schematic at tt, on the 8-core development machine,
-with signoff's one thread a run. The extracted folder does not exist yet, since its
-layout is drawn on another branch.
+All figures are at tt, on the 8-core development machine, with signoff's one thread a
+run. The first two rows were run on the folder of commit 16bcfe0 (taps 1.3, 1.95 and
+2.6 V, 10 uA of ibias), the last two on the folder of commit 4b0b90e, whose extracted
+netlist holds its layout's wiring capacitance.
 
 | run | command | cpu_s | points | s_per_point |
 |---|---|---|---|---|
-| nominal, five runs | `signoff sim signoff/frontend.toml calprobe --schematic --corner tt -j 3` | 3.35 to 4.18 s | 4,545 | 0.74 to 0.92 ms |
-| mismatch, six samples | the same with `--samples 6` | 3.60 to 4.82 s | 4,310 to 4,811 | 0.82 to 1.07 ms |
+| schematic, five runs | `signoff sim signoff/frontend.toml calprobe --schematic --corner tt -j 3` | 3.35 to 4.18 s | 4,545 | 0.74 to 0.92 ms |
+| schematic, six mismatch samples | the same with `--samples 6` | 3.60 to 4.82 s | 4,310 to 4,811 | 0.82 to 1.07 ms |
+| schematic, one run | `signoff sim signoff/frontend.toml calprobe --schematic --corner tt` | 3.27 s | 4,671 | 0.70 ms |
+| extracted, three runs | `signoff sim signoff/frontend.toml calprobe --corner tt` | 7.33 to 10.80 s | 4,681 | 1.57 to 2.31 ms |
+
+The extracted folder costs about 2.6 times its schematic a point. Both end on codes
+148, 166 and 188.
 
 Points are the same in every run of one netlist and one seed, while CPU seconds vary
 by a quarter between runs on the shared machine. In every run rows is points less one:
@@ -129,7 +135,7 @@ Section 7 of the architecture gives the calibration rows 20 minutes on 2 cores f
 125 runs, which is 2,400 CPU seconds, or 19.2 s a run. A run costs the load plus its
 points times the seconds a point of the netlist it holds. The calibration bench holds
 the frontend, which is not built. The design review's probe gives a frontend-sized
-netlist 14 ms a point, against the folder schematic's median of 0.83 ms.
+netlist 14 ms a point, against the extracted folder's median of 1.80 ms.
 
 | case | arithmetic | result |
 |---|---|---|
@@ -148,4 +154,5 @@ cores. Within 750 points the 60 decisions can take at most 9.8 points each after
 startup like the probe's. The tap switch makes a calibration decision cost nearly three
 times a code step, so the calibration bench needs fewer switched states or a cheaper
 switch. At 3,980 points a run the budget holds if the frontend costs at most
-4.6 ms a point, which the first run on the extracted frontend will show.
+4.6 ms a point, which the first run on the extracted frontend will show. The extracted
+folder alone costs 1.80 ms a point.
