@@ -28,9 +28,9 @@ costs a user a retry.
      - The three trim DACs fed the shared folding loads. In any Monte Carlo sample every DAC moves every crossing, so one knob serves three offsets
      - high
      - Each DAC acts only on its own pair, through a split source with Rs (R2 drops the gate-resistor option)
-     - own row own_trim_isolation (pending: the folder is not built)
+     - own_trim_isolation in ``signoff run signoff/frontend.toml`` on the extracted folder: 0.044 mV at ss, the worst corner, against 0.05 (doc/datasheet.md). tests/bench/test_benches.py checks the bench's arithmetic on stand-in folders
      - 1 (folder), 4
-     - open
+     - shown on the folder
    * - D2
      - A unit resistor painted as xhrpoly extracts as res_high_po (320 ohm/sq), so LVS fails or every resistor is 6.25 times low
      - high
@@ -83,8 +83,8 @@ costs a user a retry.
    * - D9
      - Rows met on a lone block fail once the frontend adds its load
      - medium
-     - Blocks are sized for their front-end loads from the start
-     - step 4 runs every binding row again on the frontend
+     - Blocks are sized for their front-end loads from the start. The folder's benches give each tap 20 kOhm of ladder, feed the trim currents into the split sources and load each output with 100 fF
+     - the folder's rows in ``signoff run signoff/frontend.toml``; step 4 runs every binding row again on the frontend
      - 4
      - open
    * - D10
@@ -98,7 +98,7 @@ costs a user a retry.
      - The ladder's tap resistance puts a pole inside the folder's band: 190 kOhm with 20 fF is near 84 MHz
      - high
      - Ilad of 45 uA or more and a ladder unit of 3 kOhm or less, the folder sized with that source resistance. E3 corrects the tap resistance
-     - ac bench with the tap resistance (not built yet)
+     - benches/ac.sp with 20 kOhm at each tap: folder_bw 236 MHz at ss after extraction in ``signoff run signoff/frontend.toml``. The ladder itself is not built
      - 1, 3
      - open
    * - D12
@@ -147,14 +147,14 @@ costs a user a retry.
      - The trim step left out the body effect: the input step is (1 + eta) Rs Iref/256 with eta 0.30 to 0.36, so an LSB sized at 0.18 mV is 0.24 mV
      - medium
      - The LSB is sized at the greatest eta (Rs Iref/256 near 0.13 mV) and the range checked at the least
-     - trim bench printing the input-referred step at each corner (not built yet)
+     - the folder's trimiso bench prints each pair's range: after extraction eta reads 0.20 to 0.24 at tt and the step 0.136 to 0.201 mV over the corners (doc/datasheet.md). The trim bench of the DAC is not built
      - 2, 4
      - open
    * - E3
      - The ladder's tap resistance is V_tap/Ilad, not set by the unit: 29 to 34 kOhm at tt and up to 38 kOhm at ff -40 C with 45 uA
      - high
      - Ilad from V_tap/R_tap with R_tap at most 20 kOhm at ff -40 C (about 75 uA), or decoupled taps with their time constant in the settling. The folder is sized for a 20 kOhm source
-     - ac bench with the ladder (not built yet)
+     - benches/ac.sp holds the folder with 20 kOhm at each tap. The ladder is not built, and its taps, 1.3, 2.0 and 2.7 V, ask 135 uA for 20 kOhm at the top tap
      - 1, 3
      - open
    * - E4

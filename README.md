@@ -12,9 +12,10 @@ inverse R-2R offset trim, foreground calibration, bandgap and reference ladder).
 This release holds the library's finger rows, guard rings, differential pairs,
 interdigitated current mirrors and res_xhigh_po units and rows, with seventeen primitive
 cells signed off in DRC, LVS and extraction, and the project's matching rule. Of the
-blocks of the front end, the folder's layout (blocks/folder) is drawn from the
-primitives and signed off in DRC, LVS and extraction. The other blocks are not built
-yet: `signoff/pending` lists every open row and every unbuilt part.
+blocks of the front end, the fold-by-3 folder (blocks/folder) is drawn from the
+primitives, signed off in DRC, LVS and extraction, and meets folder_bw, fold_count and
+own_trim_isolation after extraction at every corner (doc/datasheet.md). The other
+blocks are not built yet: `signoff/pending` lists every open row and every unbuilt part.
 
 ## Use
 
@@ -79,11 +80,11 @@ Built files go to build/ only; GDS, extraction output and waveforms are never co
                     dummies of resistor rows, in a cell or in a block whose groups share nets
     signoff/        frontend.toml (cells, own rows, faults), frontend.limits.toml (the locked
                     specification, copied byte for byte), pending (open items)
-    tests/          lib/ (tcltest), rule/ (pytest), rtl/ (Icarus Verilog), cases/ (inputs the
+    tests/          lib/ (tcltest), rule/ and bench/ (pytest), rtl/ (Icarus Verilog), cases/ (inputs the
                     tests draw), faults/ (deliberate test bugs as patches)
     doc/            library.md (commands), design_review.rst (design review findings and the
                     tests that show them), build-time.md, calibration-cost.md (the cost probe
-                    and the point cap of the calibration bench)
+                    and the point cap of the calibration bench), datasheet.md (the folder)
 
 The locked files are copied with `rsync -rl --exclude pending ../shared/lock/ .` whenever
 the lock changes; `signoff run` compares the copy with the lock.

@@ -60,8 +60,78 @@ in place of a .dc sweep, and the ac bench starts each operating point from nodes
 the split sources. Review row P4 gives the reason: the kit's res_xhigh_po model admits
 false solutions that .dc finds.
 
-RESULTS
+## Results
+
+The figures are on the extracted folder, with the layout's wiring capacitance, at the
+five corners of the specification (tt 3.3 V 27 C, ss 3.0 V 125 C, ff 3.6 V -40 C, sf
+and fs 3.3 V 27 C), unless the table says otherwise. The column run names the command
+below that made the figure, each run at commit 4b0b90e.
+
+| parameter | conditions | min | typ | max | unit | run |
+|---|---|---|---|---|---|---|
+| zero crossings of outp - outn | input 0.9 to 3.1 V | 3 | 3 | 3 | count | 1 |
+| crossing less its tap | code 128 at each pair | -0.87 | | 0.96 | mV | 1 |
+| gain at a crossing | | 1.18 (ss, tap 3) | 1.40 (tt, tap 2) | 1.55 (ff, tap 3) | V/V | 1 |
+| -3 dB bandwidth, least of the three taps | 100 fF on each output | 236.1 (ss) | 279.8 (tt) | 338.0 (ff) | MHz | 1 |
+| shift of a pair's crossing over its trim range | codes 0 to 255 | 34.9 (ff) | 43.4 (tt) | 51.4 (ss) | mV | 1 |
+| input-referred trim step, range/256 | | 0.136 (ff) | 0.169 (tt) | 0.201 (ss) | mV | 1 |
+| shift of another crossing over a pair's trim range | | | 0.018 (tt) | 0.044 (ss) | mV | 1 |
+| standard deviation of a crossing, 40 mismatch samples | tt, ss, ff | 3.56 (ff, pair 3) | 4.99 (tt, pair 1) | 5.27 (ss, pair 1) | mV | 2 |
+| supply current, trim currents left out | input at tap 2 | 236.8 (fs) | 268.6 (tt) | 304.8 (sf) | uA | 3 |
+| output common mode | input at tap 2 | 1.42 (ss) | 1.71 (tt) | 2.04 (ff) | V | 3 |
+| area | Magic's bounding box | | 21998 | | um2 | 1 |
+
+| run | command |
+|---|---|
+| 1 | `signoff run signoff/frontend.toml`: rows folder_bw, fold_count and own_trim_isolation in its report, and the figures that the ac, fold and trimiso benches print in build/signoff/frontend/spec |
+| 2 | `signoff sim signoff/frontend.toml fold --corner C --samples 40 -j 3`, for C in tt, ss and ff |
+| 3 | `signoff sim signoff/frontend.toml fop --corner C`, at each corner |
+| 4 | `signoff sim signoff/frontend.toml fss --schematic --corner tt` |
+
+The trim range covers six standard deviations of a crossing at every corner: 31.6 mV
+at ss against a range of 49.3 mV, 30.0 mV at tt against 42.0 mV and 28.9 mV at ff
+against 34.9 mV, each range that of the pair with the least. The middle tap gives the
+least bandwidth at every corner. Its bandwidth depends on the balance of the
+capacitance on op and on: a layout that put 1.5 fF more on op read 215 MHz at ss.
 
 ## Sizing notes
 
-HANDCALC
+The hand calculation takes the small-signal values of run 4 (the schematic at tt with
+the input at tap 1), the wiring capacitance of `signoff extract signoff/frontend.toml
+folder` and the kit's res_xhigh_po model.
+
+| quantity | value |
+|---|---|
+| pair half: gm, gmbs, current | 324.2 uS, 68.0 uS, 19.5 uA |
+| Rs, from 2000 ohm/sq and the heads | 1759 ohm |
+| load R_L, read from the cascode's current | 6.54 kOhm (6.55 kOhm from the model) |
+| cascode: gm, gmbs | 736.6 uS, 90.0 uS |
+| follower: gm, gmbs | 893.3 uS, 115.3 uS |
+
+A pair with its halves' sources joined by Rs has the transconductance
+Gm = 2 gm / (2 + (gm + gmbs) Rs) = 241.0 uS. The gain at a crossing is Gm R_L times
+the follower's gm / (gm + gmbs), 1.577 x 0.886 = 1.40. Run 1 reads 1.34 at tap 1 and
+1.40 at tap 2 at tt.
+
+Eq. (3) of [FAI], f3dB = 1/(2 pi R (F C_fold + C_load)), is the pole at the loads. The
+cascodes take the F C_fold term to poles of their own, so at op it reads with R = R_L
+and C = C_op, the capacitance on op.
+
+| node | capacitance | resistance | pole |
+|---|---|---|---|
+| op | 31.2 fF: cascode and follower gate overlaps 11.1, the follower's gate-source 1.5, the load's end 6.2, wiring 12.4 | R_L, 6.54 kOhm | 780 MHz |
+| fp | 61.0 fF: three drain overlaps 17.7, the cascode's gate-source 10.3, wiring 33.0 | 1/(gm + gmbs) of the cascode, 1.21 kOhm | 2.16 GHz |
+| outp | 112.6 fF: the load 100, wiring 12.6 | 1/(gm + gmbs) of the follower, 0.99 kOhm | 1.43 GHz |
+| vr_i | 15.3 fF: B's drain overlap 5.9, half its gate-source 5.8, wiring 3.6 | the tap, 20 kOhm | 520 MHz |
+
+With these four poles taken as one, 1/f3dB^2 = the sum of 1/f^2, the hand estimate is
+407 MHz. Run 1 reads 509 MHz at tap 1, 280 MHz at tap 2 and 358 MHz at tap 3 at tt, so
+the estimate lies 0.80 to 1.45 times the extracted figures. It leaves out the
+junction capacitance of the drains and sources, and the input's path through the pair
+that is switched fully on at taps 2 and 3: that pair's source follows the input and
+drives its own capacitance, and the current flows on into a folding node.
+
+Each pair's trim moves its crossing by (1 + eta) Rs Iref/256 a code. At tt, with Rs
+at 27 C 1751 ohm, pair 1's range of 43.4 mV gives eta 0.24 and pair 3's 42.0 mV gives
+0.20. The taps stand 0.7 V apart because the off half of a switched pair still carries
+a subthreshold current, which its trim moves, and at 125 C that current is greatest.
