@@ -59,24 +59,17 @@ proc folder::place {cell name x y} {
     return $ports
 }
 
-# vss: a metal1 bridge at x from the upper ring side of one instance to the lower ring
-# side of the instance above it
-proc folder::bridge {lower upper x} {
+# vss: a metal1 bridge from one instance's ring to the ring of the instance above it
+# (at x) or on its right (at y)
+proc folder::bridge {first second at way} {
     variable box
     set half [expr {$cirpave::R(tap_w) / 2.0}]
-    set y1 [expr {[lindex $box($lower) 3] - $half}]
-    set y2 [expr {[lindex $box($upper) 1] + $half}]
-    cirpave::wire layer m1 points [list $x $y1 $x $y2] width $cirpave::R(tap_w)
-}
-
-# vss: a metal1 bridge at y from the right ring side of one instance to the left ring
-# side of the instance on its right
-proc folder::span {left right y} {
-    variable box
-    set half [expr {$cirpave::R(tap_w) / 2.0}]
-    set x1 [expr {[lindex $box($left) 2] - $half}]
-    set x2 [expr {[lindex $box($right) 0] + $half}]
-    cirpave::wire layer m1 points [list $x1 $y $x2 $y] width $cirpave::R(tap_w)
+    if {$way eq "up"} {
+        set points [list $at [expr {[lindex $box($first) 3] - $half}] $at [expr {[lindex $box($second) 1] + $half}]]
+    } else {
+        set points [list [expr {[lindex $box($first) 2] - $half}] $at [expr {[lindex $box($second) 0] + $half}] $at]
+    }
+    cirpave::wire layer m1 points $points width $cirpave::R(tap_w)
 }
 
 # the primitives
@@ -157,21 +150,21 @@ foreach i {1 2 3} {
 folder::tie $S
 
 # vss: the rings joined by metal1 bridges across the gaps
-folder::span pair1 pair2 [expr {$ypair + $halfring}]
-folder::span pair2 pair3 [expr {$ypair + $halfring}]
-folder::span pair3 cascode [expr {$ypair + $halfring}]
+folder::bridge pair1 pair2 [expr {$ypair + $halfring}] right
+folder::bridge pair2 pair3 [expr {$ypair + $halfring}] right
+folder::bridge pair3 cascode [expr {$ypair + $halfring}] right
 set half [expr {[folder::width pair] / 2.0 - $halfring}]
 foreach {lower upper} {cascode follower follower load} {
-    foreach dx [list -$half $half] { folder::bridge $lower $upper [expr {$xc + $dx}] }
+    foreach dx [list -$half $half] { folder::bridge $lower $upper [expr {$xc + $dx}] up }
 }
-folder::span follower sink [expr {$yfol + $halfring}]
-folder::span tail2 load [expr {$ytail(2) + $halfring}]
+folder::bridge follower sink [expr {$yfol + $halfring}] right
+folder::bridge tail2 load [expr {$ytail(2) + $halfring}] right
 set half [expr {[folder::width rs] / 2.0 - $halfring}]
 foreach i {1 2 3} {
-    foreach dx [list -$half $half] { folder::bridge rs$i tail2 [expr {$centre($i) + $dx}] }
+    foreach dx [list -$half $half] { folder::bridge rs$i tail2 [expr {$centre($i) + $dx}] up }
 }
-folder::bridge tail2 tail3 [expr {$xtails - 80.0}]
-folder::bridge tail3 tail1 [expr {$xtails - 80.0}]
+folder::bridge tail2 tail3 [expr {$xtails - 80.0}] up
+folder::bridge tail3 tail1 [expr {$xtails - 80.0}] up
 
 # ibias: the tails' gates on a metal3 path up to the upper edge, far from the sources'
 # paths; the sinks' gate from tail2's by metal4 over the loads and metal3 down on their
