@@ -410,9 +410,9 @@ error when the two lengths differ.
 
 op and on run straight up from the cascodes' drains through the followers' gate rails to
 the loads' lower heads. op takes the followers' B gate, whose rail spans the two middle
-tokens only, and on the A gate, whose rail spans the row. op limits the bandwidth at the
-middle tap, where pair 1's A half carries all the pair's current and passes vin through
-its source capacitance into fp. The followers' sources reach the sinks' drains in metal2
+tokens only, and on the A gate, whose rail spans the row. The middle tap has the least
+bandwidth, and it moves most with the capacitance on op: with op on the A gate the
+block read 215 MHz at ss (doc/datasheet.md). The followers' sources reach the sinks' drains in metal2
 across the gap between them.
 
 Every ring reaches vss through metal1 bridges across the gaps between rings. Each
@@ -435,7 +435,8 @@ line. The inner nets fp, fn, op and on carry net labels for the matching rule.
 | ibias | metal3 | top |
 | ip1, in1, ip2, in2, ip3, in3 | metal3, under each pair's sources | bottom |
 
-The block is 190.845 um wide and 114.86 um high, 21,920 um2 in Magic's bounding box.
+The block is 190.845 um wide and 114.86 um high, 21,920 um2 in Magic's bounding box, as
+`make blocks` draws it at commit 4b0b90e.
 Its width is set by tail2 and the sinks, and its height by the row of pairs and the three
 rows of tails.
 
