@@ -91,8 +91,10 @@ below that made the figure, each run at commit 4b0b90e.
 The trim range covers six standard deviations of a crossing at every corner: 31.6 mV
 at ss against a range of 49.3 mV, 30.0 mV at tt against 42.0 mV and 28.9 mV at ff
 against 34.9 mV, each range that of the pair with the least. The middle tap gives the
-least bandwidth at every corner. Its bandwidth depends on the balance of the
-capacitance on op and on: a layout that put 1.5 fF more on op read 215 MHz at ss.
+least bandwidth at every corner, and its bandwidth moves with the capacitance on op. A
+layout drawn during this work with op on the followers' A gate, 1.5 fF more on op,
+read 215 MHz at ss in `signoff sim signoff/frontend.toml ac --corner ss`. That layout
+was not committed.
 
 ## Sizing notes
 

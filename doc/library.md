@@ -411,8 +411,7 @@ error when the two lengths differ.
 op and on run straight up from the cascodes' drains through the followers' gate rails to
 the loads' lower heads. op takes the followers' B gate, whose rail spans the two middle
 tokens only, and on the A gate, whose rail spans the row. The middle tap has the least
-bandwidth, and it moves most with the capacitance on op: with op on the A gate the
-block read 215 MHz at ss (doc/datasheet.md). The followers' sources reach the sinks' drains in metal2
+bandwidth, and it moves most with the capacitance on op (doc/datasheet.md). The followers' sources reach the sinks' drains in metal2
 across the gap between them.
 
 Every ring reaches vss through metal1 bridges across the gaps between rings. Each
