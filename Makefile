@@ -20,7 +20,7 @@ RTL_SO := $(RTL:%=build/rtl/%.so)
 # Both would write build/gds/NAME.gds.
 $(if $(filter $(CELLS),$(BLOCKS)),$(error cells and blocks share the names $(filter $(CELLS),$(BLOCKS))))
 
-.PHONY: all cells blocks rtl test test-lib test-rule test-bench test-rtl check-match signoff clean
+.PHONY: all cells blocks rtl test test-lib test-rule test-bench test-tools test-rtl check-match signoff clean
 all: cells blocks rtl
 
 cells: $(CELL_GDS)
@@ -77,12 +77,16 @@ test-rtl:
 test-bench:
 	$(PYTHON_EXE) -m pytest -q tests/bench
 
+# one test runs ngspice on tests/cases/r2r_msb_high.sp
+test-tools:
+	$(PYTHON_EXE) -m pytest -q tests/tools
+
 signoff: cells rtl
 	signoff run signoff/frontend.toml
 
 # every step runs, so one run shows all that fails
 test: cells blocks rtl
-	@rc=0; for t in test-lib test-rule test-bench test-rtl check-match signoff; do \
+	@rc=0; for t in test-lib test-rule test-bench test-tools test-rtl check-match signoff; do \
 		s=$$(date +%s); $(MAKE) --no-print-directory $$t || { rc=1; echo "step $$t FAILED"; }; \
 		echo "step $$t: $$(( $$(date +%s) - s )) s"; \
 	done; exit $$rc

@@ -39,13 +39,14 @@ parameter with an error naming it and draws nothing.
 
     make          # draws every cell and block from its script: build/mag/*.mag, build/gds/*.gds,
                   # and builds each rtl/ module for d_cosim: build/rtl/*.so
-    make test     # library tests (tcltest in Magic), rule and bench tests (pytest), the stand-in's
+    make test     # library tests (tcltest in Magic), rule, bench and tools tests (pytest), the stand-in's
                   # Icarus Verilog bench, the matching rule, then `signoff run signoff/frontend.toml` whole
     make cells        # the primitive cells only
     make blocks       # the blocks only (blocks/NAME/NAME.tcl), each with its subcells
     make rtl          # each rtl/NAME.v as build/rtl/NAME.so, through ngspice's vlnggen (Verilator)
     make test-rtl     # the Icarus Verilog bench of rtl/cal_probe.v (tests/rtl)
     make test-bench   # the benches' arithmetic on stand-in folders (tests/bench)
+    make test-tools   # tools/dnl.py and tools/calloop.py on hand-made curves and traces (tests/tools)
     make check-match  # the matching rule (rules/match.py) on every cell and block with a .match file
     make clean        # removes build/
 
@@ -78,9 +79,11 @@ Built files go to build/ only; GDS, extraction output and waveforms are never co
     rules/match.py  the matching rule (KLayout Python): dummies, rings, patterns, gate nets,
                     split sources and centroids of pairs and mirrors, equal units and end
                     dummies of resistor rows, in a cell or in a block whose groups share nets
+    tools/          dnl.py (DNL and monotonicity of the trim DAC from the trim bench's 256
+                    currents), calloop.py (Monte Carlo of the calibration loop of one pair)
     signoff/        frontend.toml (cells, own rows, faults), frontend.limits.toml (the locked
                     specification, copied byte for byte), pending (open items)
-    tests/          lib/ (tcltest), rule/ and bench/ (pytest), rtl/ (Icarus Verilog), cases/ (inputs the
+    tests/          lib/ (tcltest), rule/, bench/ and tools/ (pytest), rtl/ (Icarus Verilog), cases/ (inputs the
                     tests draw), faults/ (deliberate test bugs as patches)
     doc/            library.md (commands), design_review.rst (design review findings and the
                     tests that show them), build-time.md, calibration-cost.md (the cost probe
