@@ -13,7 +13,9 @@ MOS = {"kind": str, "name": str, "device": str, "common": str, "rows": int,
 KINDS = {"pair": dict(MOS, halves=dict, gates=dict, sources=dict),
          "mirror": dict(MOS, devices=dict, gate=str),
          "resistors": {"kind": str, "name": str, "units": int, "dummies": int,
-                       "dummynet": str, "ring": str}}
+                       "dummynet": str, "ring": str},
+         "r2r": {"kind": str, "name": str, "bits": int, "dummies": int, "dummynet": str,
+                 "ring": str, "reference": str, "msb": str}}
 DEVICES = {"nfet": "NMOS", "pfet": "PMOS"}
 RINGS = ("ptap", "ntap", "none")
 # all: every device or unit on the group's nets, as in a cell of one group; nets: in a
@@ -57,9 +59,10 @@ def read_group(g, where):
         raise InputError(f"{where}: key kind is missing")
     kind = g["kind"]
     if not isinstance(kind, str) or kind not in KINDS:
-        raise InputError(f"{where}: kind {kind!r} is unknown (pair, mirror or resistors)")
+        raise InputError(f"{where}: kind {kind!r} is unknown (pair, mirror, resistors or r2r)")
     keys = dict(KINDS[kind])
-    optional = {"pick": str, "heads": list} if kind == "resistors" else {"pick": str}
+    # a divider is the whole cell
+    optional = {"resistors": {"pick": str, "heads": list}, "r2r": {}}.get(kind, {"pick": str})
     for k in g:
         if k not in keys and k not in optional:
             raise InputError(f"{where}: key {k} does not belong to kind {kind}")
@@ -93,6 +96,8 @@ def read_group(g, where):
         if g["units"] < 1:
             raise InputError(f"{where}: units must be 1 or more")
         return read_heads(g, where)
+    if kind == "r2r":
+        return read_divider(g, where)
 
     if g["device"] not in DEVICES:
         raise InputError(f"{where}: device {g['device']} is unknown (nfet or pfet)")
@@ -177,6 +182,18 @@ def read_heads(g, where):
     if g["ring"] == "none" and g["dummies"] > 0:
         raise InputError(f"{where}: pick = \"nets\" finds dummy units inside the group's ring, "
                          "and ring none has none")
+    return g
+
+
+def read_divider(g, where):
+    """An inverse R-2R divider names its reference node and its MSB branch's end."""
+    if g["bits"] < 2:
+        raise InputError(f"{where}: bits must be 2 or more")
+    if g["msb"] == g["reference"]:
+        raise InputError(f"{where}: msb and reference are both {g['msb']}")
+    for k in ("reference", "msb"):
+        if g[k] == g["dummynet"]:
+            raise InputError(f"{where}: {k} net {g[k]} is the dummynet")
     return g
 
 
@@ -477,6 +494,29 @@ def odd_ones(units, key, what):
             for members in groups if members is not most for i in members]
 
 
+def heads(n, u, dummynet):
+    """A unit's letter, D for a dummy (both heads on dummynet) else U, and the findings
+    on its body and heads."""
+    out = []
+    top, bottom = u["heads"]
+    if not u["urpm"]:
+        out.append(f"unit {n}: no URPM (79/20) over its body: not res_xhigh_po")
+    for end, net, reached in (("top", top, u["reached"][0]), ("bottom", bottom, u["reached"][1])):
+        if net is None:
+            out.append(f"unit {n}: no poly head at its {end} end")
+        elif not reached:
+            out.append(f"unit {n}: its {end} head reaches no li")
+    if top == bottom == dummynet:
+        return "D", out
+    if None in (top, bottom):
+        return "U", out
+    if top == bottom:
+        out.append(f"unit {n}: both heads on net {top}")
+    elif dummynet in (top, bottom):
+        out.append(f"unit {n}: one head on {dummynet}, the other on {bottom if top == dummynet else top}")
+    return "U", out
+
+
 def picked_units(g, cell):
     """The units of a group picked by its nets: those in the least ring hole around the
     units with both heads on its nets, or those units alone where no ring is found."""
@@ -507,29 +547,13 @@ def check_resistors(g, cell, verbose):
         out += odd_ones(units, key, what)
 
     # heads, left to right
-    dummynet = g["dummynet"]
     seq = ""
     for n, u in enumerate(units, 1):
-        top, bottom = u["heads"]
         if verbose:
-            print(f"{tag}: unit {n} at x {u['x']:.3f} um: heads {bottom} and {top}")
-        if not u["urpm"]:
-            out.append(f"unit {n}: no URPM (79/20) over its body: not res_xhigh_po")
-        for end, net, reached in (("top", top, u["reached"][0]), ("bottom", bottom, u["reached"][1])):
-            if net is None:
-                out.append(f"unit {n}: no poly head at its {end} end")
-            elif not reached:
-                out.append(f"unit {n}: its {end} head reaches no li")
-        if top == bottom == dummynet:
-            seq += "D"
-            continue
-        seq += "U"
-        if None in (top, bottom):
-            continue
-        if top == bottom:
-            out.append(f"unit {n}: both heads on net {top}")
-        elif dummynet in (top, bottom):
-            out.append(f"unit {n}: one head on {dummynet}, the other on {bottom if top == dummynet else top}")
+            print(f"{tag}: unit {n} at x {u['x']:.3f} um: heads {u['heads'][1]} and {u['heads'][0]}")
+        letter, found = heads(n, u, g["dummynet"])
+        seq += letter
+        out += found
     out += ends(seq, g["dummies"], "dummy unit")
     active = seq.count("U")
     if active != g["units"]:
@@ -544,10 +568,104 @@ def check_resistors(g, cell, verbose):
                  f"W {u['w']:.3f} L {u['l']:.3f} um")
 
 
+def unit_rows(units):
+    """Units in rows bottom to top, each left to right: units whose y spans overlap share a row."""
+    rows = []
+    for u in sorted(units, key=lambda u: (u["box"].bottom, u["box"].left)):
+        if rows and u["box"].bottom < rows[-1][0]:
+            rows[-1] = (max(rows[-1][0], u["box"].top), rows[-1][1] + [u])
+        else:
+            rows.append((u["box"].top, [u]))
+    return [sorted(r, key=lambda u: u["x"]) for _, r in rows]
+
+
+def centroid(units):
+    """Area-weighted centre of unit bodies, um."""
+    area = sum(u["w"] * u["l"] for u in units)
+    return (sum(u["x"] * u["w"] * u["l"] for u in units) / area,
+            sum((u["y"] + u["l"] / 2) * u["w"] * u["l"] for u in units) / area)
+
+
+def msb_branch(g, active):
+    """The MSB branch's two units, from its end net through its middle net to the
+    reference node, and the findings that stop the search."""
+    msb, ref = g["msb"], g["reference"]
+    other = lambda u, net: u["heads"][1] if u["heads"][0] == net else u["heads"][0]
+    tails = [u for u in active if msb in u["heads"]]
+    if len(tails) != 1:
+        return None, [f"{len(tails)} units with a head on {msb}, the MSB branch's end, one wanted"]
+    tail = tails[0]
+    mid = other(tail, msb)
+    if mid is None:
+        return None, []
+    if mid == ref:
+        return None, [f"the MSB branch from {msb} is one unit, straight to {ref}"]
+    heads_ = [u for u in active if u is not tail and mid in u["heads"]]
+    if len(heads_) != 1:
+        return None, [f"the MSB branch from {msb}: {len(heads_)} more units on its middle net {mid}, one wanted"]
+    far = other(heads_[0], mid)
+    if far != ref:
+        return None, [f"the MSB branch from {msb} ends on {far}, {ref} stated"]
+    return [heads_[0], tail], []
+
+
+def check_r2r(g, cell, verbose):
+    tag = f"{cell['name']}: {g['name']}"
+    if not cell["units"]:
+        return ["no res_xhigh_po unit (66/13 under 66/20) in the cell"], ""
+    rows = unit_rows(cell["units"])
+    units = [u for row in rows for u in row]
+    out = []
+    for what, key in (("W", "w"), ("L", "l")):
+        out += odd_ones(units, key, what)
+
+    # units numbered from the bottom row's left end
+    active, n = [], 0
+    for r, row in enumerate(rows, 1):
+        seq = ""
+        for u in row:
+            n += 1
+            if verbose:
+                print(f"{tag}: unit {n} at x {u['x']:.3f} um in row {r}: heads {u['heads'][1]} and {u['heads'][0]}")
+            letter, found = heads(n, u, g["dummynet"])
+            seq += letter
+            out += found
+            if letter == "U":
+                active.append(u)
+        out += [f"row {r}: {line}" for line in ends(seq, g["dummies"], "dummy unit")]
+    want = 3 * g["bits"] + 1
+    if len(active) != want:
+        out.append(f"{len(active)} active unit{plural(len(active))}, {want} for {g['bits']} bits")
+
+    box = db.Box()
+    for u in units:
+        box += u["box"]
+    out += ring(g, box, cell["taps"])
+
+    # the MSB branch's centroid against all other active units'
+    pair, found = msb_branch(g, active)
+    out += found
+    offset = "(none)"
+    rest = [u for u in active if pair and all(u is not p for p in pair)]
+    if pair and rest:
+        cm, cr = centroid(pair), centroid(rest)
+        dx, dy = cm[0] - cr[0], cm[1] - cr[1]
+        if verbose:
+            print(f"{tag}: centroid MSB = ({cm[0]:.4f}, {cm[1]:.4f}) um, rest = ({cr[0]:.4f}, {cr[1]:.4f}) um")
+        z = lambda v: round(v, 3) + 0.0   # no "-0.000" from float noise
+        offset = f"MSB-rest=({z(dx):.3f},{z(dy):.3f}) um"
+        if not (abs(dx) < GRID - EPS and abs(dy) < GRID - EPS):
+            out.append(f"centroids of the MSB branch and the other active units differ by "
+                       f"({dx:.4f}, {dy:.4f}) um, one grid step {GRID} um or more")
+    u = units[0]
+    return out, (f"units {len(active)}, rows {len(rows)}, dummies {g['dummies']}, ring {g['ring']}, "
+                 f"centroid {offset}, W {u['w']:.3f} L {u['l']:.3f} um")
+
+
 def check_group(g, cell, verbose):
     """Prints the group's findings and summary; returns the finding count."""
     tag = f"{cell['name']}: {g['name']}"
-    check = check_resistors if g["kind"] == "resistors" else check_mos
+    check = {"resistors": check_resistors, "r2r": check_r2r}.get(g["kind"], check_mos)
     out, summary = check(g, cell, verbose)
     for line in out:
         print(f"{tag}: {line}")

@@ -26,6 +26,17 @@ HEAD = 2.16
 MARKER_OVER = 0.08
 URPM_OVER = 0.2
 RES_ROW = (("vss", "vss"), ("n0", "n1"), ("n1", "n2"), ("n2", "n3"), ("n3", "n4"), ("vss", "vss"))
+RES_ROW_PITCH = 14.0   # um between the rows of a divider drawn in two rows
+# A 3-bit inverse R-2R divider in cirpave::r2r's order: the branches' first units from the
+# terminating one in to the MSB's, the series units, the second units mirrored. The MSB
+# branch (n1 to mid1 to b1) is units 4 and 7 of the active ten, and the middle of the row.
+DUMMY = ("vss", "vss")
+R2R_ACTIVE = (("n3", "midt"), ("n3", "mid3"), ("n2", "mid2"), ("n1", "mid1"), ("n1", "n2"),
+              ("n2", "n3"), ("mid1", "b1"), ("mid2", "b2"), ("mid3", "b3"), ("midt", "bt"))
+R2R_ROW = (DUMMY,) + R2R_ACTIVE + (DUMMY,)
+# the same divider in two rows, the MSB's units mirrored about the middle of the array
+R2R_ROWS = ((DUMMY, ("n3", "midt"), ("n3", "mid3"), ("n2", "mid2"), ("n1", "mid1"), ("n1", "n2"), DUMMY),
+            (DUMMY, ("n2", "n3"), ("mid1", "b1"), ("mid2", "b2"), ("mid3", "b3"), ("midt", "bt"), DUMMY))
 
 
 def um(v):
@@ -163,15 +174,20 @@ def mos(path, top, rows=("D AA BB BB AA D",), nets=None, device="nfet", ring="pt
 
 
 def resistors(path, top, units=RES_ROW, w=RES_W, l=RES_L, wider=None, longer=None,
-              raised=None, bare=(), headless=(), open_top=(), ring="ptap", margin=1.0, gap=0.0):
+              raised=None, moved=None, bare=(), headless=(), open_top=(), ring="ptap", margin=1.0,
+              gap=0.0, rows=None):
     """A row of units side by side at RES_PITCH, each given by its (bottom, top) head nets.
-    wider, longer, raised map a unit index to an offset (um); bare units have no URPM,
-    headless units no poly heads, and the top head of an open_top unit no licon."""
+    wider, longer, raised and moved (in x) map a unit index to an offset (um); bare units
+    have no URPM, headless units no poly heads, and the top head of an open_top unit no
+    licon. rows, a list of such unit lists, draws rows RES_ROW_PITCH apart in place of
+    units, and the indices count on from one row to the next."""
     d = Drawing(top)
     box = db.Box()
-    for i, (bottom, top_net) in enumerate(units):
-        outer = d.unit(i * RES_PITCH, bottom, top_net, w + (wider or {}).get(i, 0.0),
-                       l + (longer or {}).get(i, 0.0), (raised or {}).get(i, 0.0),
+    placed = [(r, j, u) for r, row in enumerate(rows or (units,)) for j, u in enumerate(row)]
+    for i, (r, j, (bottom, top_net)) in enumerate(placed):
+        outer = d.unit(j * RES_PITCH + (moved or {}).get(i, 0.0), bottom, top_net,
+                       w + (wider or {}).get(i, 0.0), l + (longer or {}).get(i, 0.0),
+                       r * RES_ROW_PITCH + (raised or {}).get(i, 0.0),
                        i not in bare, i not in headless, i not in open_top)
         box += outer
     if ring != "none":
@@ -193,6 +209,8 @@ MATCHES = {
                "centroid": True},
     "resistors": {"kind": "resistors", "name": "row", "units": 4, "dummies": 1,
                   "dummynet": "vss", "ring": "ptap"},
+    "r2r": {"kind": "r2r", "name": "divider", "bits": 3, "dummies": 1, "dummynet": "vss",
+            "ring": "ptap", "reference": "n1", "msb": "b1"},
 }
 
 
@@ -220,7 +238,9 @@ def case(tmp_path, name="pair1", base="pair", match_over=None, **layout):
     """A cell NAME: tmp_path/gds/NAME.gds and tmp_path/NAME.match. Returns the .match path."""
     (tmp_path / "gds").mkdir(exist_ok=True)
     gds = tmp_path / "gds" / f"{name}.gds"
-    if base == "resistors":
+    if base == "r2r":
+        layout.setdefault("units", R2R_ROW)
+    if base in ("resistors", "r2r"):
         resistors(gds, name, **layout)
     else:
         if base == "mirror":

@@ -596,6 +596,183 @@ def test_unit_out_of_the_row_misses(tmp_path, index, dy, y):
     assert rc == 1 and line in out and "miss (1 finding)" in out, out
 
 
+# inverse R-2R dividers
+# R2R_ROW: a dummy, the ten units of a 3-bit divider, a dummy. The MSB branch is units 5
+# and 8 (indices 4 and 7), mirrored about the middle of the row.
+
+def divider(tmp_path, match_over=None, v=False, **layout):
+    return run(tmp_path / "gds", rl.case(tmp_path, "divider1", "r2r", match_over, **layout), v=v)
+
+
+def test_clean_divider_passes(tmp_path):
+    rc, out = divider(tmp_path)
+    assert rc == 0, out
+    assert ("divider1: divider: ok (units 10, rows 1, dummies 1, ring ptap, "
+            "centroid MSB-rest=(0.000,0.000) um, W 5.730 L 8.160 um)") in out, out
+
+
+def test_divider_with_the_msb_units_exchanged_passes(tmp_path):
+    # the MSB's end unit on the left and its node unit on the right
+    units = list(rl.R2R_ROW)
+    units[4], units[7] = units[7], units[4]
+    rc, out = divider(tmp_path, units=tuple(units))
+    assert rc == 0 and "centroid MSB-rest=(0.000,0.000) um" in out, out
+
+
+def test_divider_centroids_printed(tmp_path):
+    rc, out = divider(tmp_path, v=True)
+    # units at x 7 i + 2.865: the MSB's at i 4 and 7, the others' mean i 5.5 too
+    assert rc == 0 and "centroid MSB = (41.3650, 4.0000) um, rest = (41.3650, 4.0000) um" in out, out
+    assert "divider1: divider: unit 5 at x 30.865 um in row 1: heads n1 and mid1" in out, out
+
+
+def test_divider_in_two_rows_passes(tmp_path):
+    rc, out = divider(tmp_path, rows=rl.R2R_ROWS)
+    assert rc == 0 and "ok (units 10, rows 2, dummies 1" in out, out
+
+
+@pytest.mark.parametrize("moved, line", [
+    ({4: 0.01}, "(0.0050, 0.0000)"),
+    ({7: -0.01}, "(-0.0050, 0.0000)"),
+    ({2: 0.04}, "(-0.0050, 0.0000)"),     # one of the eight other units: their centroid moves by 0.005
+    ({10: -0.04}, "(0.0050, 0.0000)"),
+])
+def test_msb_centroid_one_grid_step_off_misses(tmp_path, moved, line):
+    rc, out = divider(tmp_path, moved=moved)
+    assert rc == 1 and (f"divider1: divider: centroids of the MSB branch and the other active units "
+                        f"differ by {line} um, one grid step 0.005 um or more") in out, out
+    assert "miss (1 finding)" in out, out
+
+
+@pytest.mark.parametrize("raised, line", [({4: 0.01}, "(0.0000, 0.0050)"), ({7: -0.01}, "(0.0000, -0.0050)")])
+def test_msb_centroid_one_grid_step_off_in_y_misses(tmp_path, raised, line):
+    rc, out = divider(tmp_path, raised=raised)
+    assert rc == 1 and f"differ by {line} um" in out and "miss (1 finding)" in out, out
+
+
+@pytest.mark.parametrize("layout", [{"moved": {4: 0.008}}, {"moved": {7: -0.008}}, {"moved": {2: 0.032}},
+                                    {"raised": {4: 0.008}}, {"raised": {7: -0.008}}])
+def test_msb_centroid_just_inside_a_grid_step_passes(tmp_path, layout):
+    # 0.004 um off
+    rc, out = divider(tmp_path, **layout)
+    assert rc == 0, out
+
+
+def test_msb_centroid_off_in_two_rows_misses(tmp_path):
+    # the MSB's end unit one place to the right in the upper row, past its mirror image
+    rows = (rl.R2R_ROWS[0], (DUMMY, ("n2", "n3"), ("mid2", "b2"), ("mid1", "b1"), ("mid3", "b3"),
+                             ("midt", "bt"), DUMMY))
+    rc, out = divider(tmp_path, rows=rows)
+    # 7 um over 2 for the MSB, minus 7 over 8 for the unit that took its place
+    assert rc == 1 and "differ by (4.3750, 0.0000) um" in out, out
+
+
+@pytest.mark.parametrize("units, line", [
+    (rl.R2R_ROW[1:], "row 1: 0 dummy units at the left end, 1 stated"),
+    (rl.R2R_ROW[:-1], "row 1: 0 dummy units at the right end, 1 stated"),
+    (rl.R2R_ROW[:6] + (DUMMY,) + rl.R2R_ROW[6:], "row 1: 1 dummy unit inside the row"),
+])
+def test_divider_dummies_at_each_end(tmp_path, units, line):
+    rc, out = divider(tmp_path, units=units)
+    assert rc == 1 and f"divider1: divider: {line}" in out, out
+    assert out.count("dummy unit") == 1, out
+
+
+@pytest.mark.parametrize("rows, line", [
+    ((rl.R2R_ROWS[0][1:], rl.R2R_ROWS[1]), "row 1: 0 dummy units at the left end, 1 stated"),
+    ((rl.R2R_ROWS[0], rl.R2R_ROWS[1][:-1]), "row 2: 0 dummy units at the right end, 1 stated"),
+])
+def test_divider_dummies_in_every_row(tmp_path, rows, line):
+    rc, out = divider(tmp_path, rows=rows)
+    assert rc == 1 and f"divider1: divider: {line}" in out and out.count("dummy unit") == 1, out
+
+
+@pytest.mark.parametrize("gap", [rl.TAP_SP, 0.005])
+def test_divider_ring_with_a_gap_misses(tmp_path, gap):
+    rc, out = divider(tmp_path, gap=gap)
+    assert rc == 1 and "divider1: divider: no closed ptap ring around group divider" in out, out
+    assert "miss (1 finding)" in out, out
+
+
+def test_divider_ring_none_asks_for_no_ring(tmp_path):
+    rc, out = divider(tmp_path, ring="none", match_over=dict(ring="none"))
+    assert rc == 0, out
+
+
+@pytest.mark.parametrize("index", [1, 11])
+@pytest.mark.parametrize("step", [0.005, -0.005])
+@pytest.mark.parametrize("what, key, value", [("L", "longer", 8.16), ("W", "wider", 5.73)])
+def test_divider_unit_of_another_size_misses(tmp_path, index, step, what, key, value):
+    rc, out = divider(tmp_path, **{key: {index: step}})
+    line = f"divider1: divider: unit {index + 1}: {what} {value + step:.3f} um, most units {value:.3f} um"
+    assert rc == 1 and line in out and "miss (1 finding)" in out, out
+
+
+@pytest.mark.parametrize("bits", [2, 4])
+def test_divider_bits_one_off_misses(tmp_path, bits):
+    rc, out = divider(tmp_path, match_over=dict(bits=bits))
+    assert rc == 1 and f"divider1: divider: 10 active units, {3 * bits + 1} for {bits} bits" in out, out
+
+
+def swapped(old, new):
+    return tuple(new if u == old else u for u in rl.R2R_ROW)
+
+
+@pytest.mark.parametrize("units, over, line", [
+    (rl.R2R_ROW, {"msb": "b9"}, "0 units with a head on b9, the MSB branch's end, one wanted"),
+    (swapped(("mid2", "b2"), ("mid2", "b1")), {}, "2 units with a head on b1, the MSB branch's end, one wanted"),
+    (swapped(("mid1", "b1"), ("n1", "b1")), {}, "the MSB branch from b1 is one unit, straight to n1"),
+    (swapped(("n1", "mid1"), ("n2", "mid1")), {}, "the MSB branch from b1 ends on n2, n1 stated"),
+    (swapped(("n1", "n2"), ("mid1", "n2")), {},
+     "the MSB branch from b1: 2 more units on its middle net mid1, one wanted"),
+])
+def test_msb_branch_not_found_misses(tmp_path, units, over, line):
+    rc, out = divider(tmp_path, units=units, match_over=over)
+    assert rc == 1 and f"divider1: divider: {line}" in out and "centroids" not in out, out
+
+
+@pytest.mark.parametrize("drop, over, line", [
+    (("msb",), {}, "key msb is missing"),
+    (("reference",), {}, "key reference is missing"),
+    ((), {"bits": 1}, "bits must be 2 or more"),
+    ((), {"bits": "3"}, "bits = '3' is not a int"),
+    ((), {"bits": True}, "bits = True is not a int"),
+    ((), {"msb": 1}, "msb = 1 is not a str"),
+    ((), {"msb": "n1"}, "msb and reference are both n1"),
+    ((), {"msb": "vss"}, "msb net vss is the dummynet"),
+    ((), {"reference": "vss"}, "reference net vss is the dummynet"),
+    ((), {"dummies": -1}, "dummies must be 0 or more"),
+    ((), {"ring": "deep"}, "ring deep is unknown (ptap, ntap or none)"),
+    ((), {"pick": "nets"}, "key pick does not belong to kind r2r"),
+    ((), {"units": 10}, "key units does not belong to kind r2r"),
+    ((), {"kind": "ladder"}, "kind 'ladder' is unknown (pair, mirror, resistors or r2r)"),
+])
+def test_bad_divider_keys(tmp_path, drop, over, line):
+    m = rl.case(tmp_path, "divider1", "r2r")
+    rl.match(m, "r2r", drop=drop, **over)
+    rc, out = run(tmp_path / "gds", m)
+    assert rc == 2 and f"divider1: error: {m}: group 1: {line}" in out, out
+
+
+def test_divider_without_layout(tmp_path):
+    rc, out = run(tmp_path, rl.match(tmp_path / "divider1.match", "r2r"))
+    assert rc == 2 and "divider1: error: no layout" in out, out
+
+
+def test_divider_garbled_match(tmp_path):
+    m = rl.case(tmp_path, "divider1", "r2r")
+    m.write_text('[[group]]\nkind = "r2r"\nbits = 3\nmsb = "b1\n')
+    rc, out = run(tmp_path / "gds", m)
+    assert rc == 2 and "is not TOML" in out, out
+
+
+def test_divider_unreadable_gds(tmp_path):
+    m = rl.case(tmp_path, "divider1", "r2r")
+    (tmp_path / "gds" / "divider1.gds").write_bytes(b"\x00\x06\x00\x02garbled")
+    rc, out = run(tmp_path / "gds", m)
+    assert rc == 2 and "cannot read" in out, out
+
+
 # missing or unreadable inputs: exit 2
 
 def test_no_arguments():
@@ -937,7 +1114,8 @@ def test_real_cells_pass(built):
 def test_real_resistor_sizes_match_the_schematics(built):
     # The rule's W and L of each resistor cell against the cell's hand-written schematic:
     # the model name gives W (sky130_fd_pr__res_xhigh_po_5p73 is 5.73 um), l= gives L.
-    cells = sorted(p.stem for p in (ROOT / "cells").glob("res*.match"))
+    cells = sorted(p.stem for pattern in ("res*.match", "r2r*.match") for p in (ROOT / "cells").glob(pattern))
+    assert any(c.startswith("r2r") for c in cells)
     assert cells
     for cell in cells:
         spice = (ROOT / "cells" / f"{cell}.spice").read_text()

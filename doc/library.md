@@ -12,6 +12,7 @@ the grid is refused, since the hand-written schematic carries the written value.
     cirpave::mirror    name cm1 device nfet_g5v0d10v5 w 4 l 2 ratio {1 1 2} pattern interdigit dummies 1 guard ptap
     cirpave::resistor  name r1 w 5.73 l 8 guard ptap
     cirpave::resrow    name row1 w 5.73 l 8 n 4 dummies 1 guard ptap
+    cirpave::r2r       name dac1 w 5.73 l 42 bits 8 dummies 1 guard ptap
     cirpave::guardring name gr1 around {0 0 10 5} type ptap width 0.41
 
 ## Finger rows
@@ -185,6 +186,102 @@ under the row joins the two straps. The ring keeps 0.48 um from the units.
 | bottom head | b | b1, b2, ... |
 | vss | the ring | the ring, or the dummies' bar with guard none |
 
+## cirpave::r2r
+
+cirpave::r2r draws the inverse R-2R current divider of a trim DAC ([FAI] section 2.2,
+Fig. 5) from one res_xhigh_po unit. The reference current enters node n1. Series units
+join the nodes n1 to nB, and from each node nk a 2R branch of two units in series runs
+to its end bk. Node nB has one more 2R branch to the terminating end bt. The switches
+that steer each branch to one output or the other stand outside the cell. With every
+end at one voltage, branch k carries Iref/2^k. A divider of B bits has 3B + 1 units:
+B - 1 series units and B + 1 branches of two.
+
+| parameter | default | meaning |
+|---|---|---|
+| name | required | cell name |
+| w, l | required | unit width and length, as for resrow |
+| bits | required | B, from 2 to 10 |
+| dummies | 1 | dummy units at each end of the row |
+| guard | ptap | ptap or none |
+| order | auto | the units left to right |
+| centroid | on | off draws an order whose MSB branch is off the centroid |
+
+| port | net |
+|---|---|
+| n1 | reference node, where Iref enters |
+| b1, b2, ..., bB | branch ends, b1 the MSB's |
+| bt | end of the terminating branch |
+| vss | the ring, or the dummies' bar with guard none |
+
+### Placement
+
+The units stand in one row as in resrow, with the dummies at both ends on vss. The two
+units of each branch stand as mirror images about the centre of the row. The first units
+of the branches fill the left part of the row, from the terminating branch's on the
+outside in to the MSB's, and the second units fill the right part in the reverse order.
+The series units fill the middle, s1 nearest the centre. An 8-bit divider reads
+
+    t 8 7 6 5 4 3 2 1 s6 s4 s2 s1 s3 s5 s7 1 2 3 4 5 6 7 8 t
+
+where sk is the series unit from nk to nk+1, k a unit of branch k and t one of the
+terminating branch. Every 2R branch therefore has its centroid at the centre of the row,
+and the active units as a whole are symmetric about it. The centroid of the MSB
+branch's two units equals that of all other units, and a linear gradient along the row
+leaves every 2R branch at its mean value. Such a gradient moves only the series units,
+and s1, which stands in series with the whole rest of the divider seen from n1, is the
+one nearest the centre.
+
+`order` gives the units in the tokens above. Of a branch's two tokens the left one is
+the unit on the node and the right one the unit on the end. An order must hold each sk
+once and each branch twice. With `centroid on` an order that puts the MSB branch's
+centroid off the other units' is refused, and the message gives the offset in um.
+`centroid off` draws it, which the read-back tests use as a control.
+
+### Wiring
+
+Node nk has its heads above the row for odd k and below it for even k. The middle node
+midk of branch k has its heads on the other side, and the end bk on the node's side, so
+that every net has all its heads on one side of the row. Each net with two or more heads
+runs on a metal2 track in a channel between the row and the ring, one channel above the
+row and one below it. A head reaches its track by a metal1 strap 0.32 um wide and a via.
+The tracks are 0.26 um wide at a pitch of 0.4 um, and nets whose spans do not overlap
+share a track. An 8-bit divider has nine tracks above the row and eight below it.
+
+Each port is labelled on a head pad of its net in metal1. Metal2 runs only in the
+channels, so a block's wire in metal2 or above crosses the ring and drops onto a port's
+pad through a via stack. The
+inner nodes n2 to nB and the middle nodes mid1 to midB and midt are named by labels that
+are no ports, on a head pad of each.
+
+The returned dict adds the order drawn, the active unit count, the dummies, the ring and
+the track counts above and below the row. Its subcircuit lists every unit as drawn, top
+head first: XSk the series unit from nk, XNk and XEk the units of branch k on its node
+and on its end, and XNT and XET those of the terminating branch. A schematic written the
+same way, two units a 2R with its middle node, matches in LVS, which merges series
+resistors on both sides alike.
+
+### Matching intent
+
+A divider's .match holds a group of kind r2r with the keys below. The rule takes every
+unit of the cell.
+
+| key | meaning |
+|---|---|
+| bits | B: the cell has 3B + 1 active units |
+| dummies | dummy units at each end of every row |
+| dummynet | the net of both heads of a dummy, vss |
+| ring | ptap, ntap or none |
+| reference | the node where Iref enters, n1 |
+| msb | the MSB branch's end, b1 |
+
+The rule reads units into rows by their heights, bottom up and each left to right. It
+asks for `dummies` dummy units at both ends of every row and none inside, a closed ring
+around all units, and one W and one L for all units. It finds the MSB branch from its
+end: the one unit with a head on msb, and the one other unit on that unit's second net,
+whose other head must lie on the reference. The centroid of these two units, weighted by
+area, must lie within one grid step (0.005 um) of that of all other active units in x
+and in y.
+
 ## cirpave::guardring
 
 A cell of one closed ring of tap diffusion with contacts, local interconnect and
@@ -353,6 +450,8 @@ The cells in cells/ are drawn by `make` and signed off in DRC, LVS and extractio
 | res_w0p35l4 | one res_xhigh_po unit of the narrowest width |
 | res_w5p73l8 | one res_xhigh_po unit of the reference ladder's width |
 | resrow4_w5p73l8 | four units of w 5.73 l 8 in a row with end dummies |
+| r2r4_w1p41l4 | 4-bit R-2R divider of units w 1.41 l 4, 29.65 um by 13.54 um |
+| r2r8_w5p73l42 | 8-bit R-2R divider of the trim DAC's unit of 240.7 um2, w 5.73 l 42, 168.97 um by 54.74 um |
 
 ## Blocks
 
