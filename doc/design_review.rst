@@ -90,8 +90,8 @@ costs a user a retry.
    * - D10
      - R-2R unit mismatch at the major carry: a unit of w 1.41 l 10 gives a DNL sigma of 1.43 LSB at 127 to 128
      - high
-     - A unit near 240 um2 (w 5.73)
-     - trim_dnl at 40 samples (not built yet)
+     - A unit near 240 um2 (w 5.73). cirpave::r2r places every 2R branch mirror-symmetric about the row's centre, so the MSB branch's centroid is the rest's
+     - the cell r2r8_w5p73l42 (w 5.73 l 42, 241 um2 a unit) passes drc, lvs and pex, and the rule reads its MSB and rest centroids 0.000 um apart; tests/lib/r2r.test reads them back from Magic's extraction. tools/dnl.py is tested; trim_dnl at 40 samples waits for the DAC
      - 2
      - open
    * - D11
