@@ -11,6 +11,10 @@ commit 0d15fe8. build/ was removed before each run, and each run was timed with
 | `rm -rf build; make -j2` | 14 | 7.6 s |
 | `rm -rf build; make -j8` | 14 | 2.6 s |
 
+At commit 87c7919, with nineteen cells, the folder and build/rtl/cal_probe.so, the same
+measure read 40.2 s for `rm -rf build; make` and 12.2 s for `make -j8`, one run each on
+the shared machine while another worker ran simulations.
+
 This release's bound is 3 minutes for `make` from a clean clone.
 
 `make blocks` draws the folder and its seven primitive cells in one Magic run. At commit
