@@ -1,6 +1,4 @@
 import os
-import re
-import subprocess
 import sys
 
 import pytest
@@ -8,22 +6,15 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import calloop  # noqa: E402
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from toolrun import figures  # noqa: E402
 
-TOOL = os.path.join(ROOT, "tools", "calloop.py")
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 LSB = 0.25   # mV, exact in binary
 LINEAR = calloop.linear_transfer(LSB)
 
 
 def run(*args):
-    p = subprocess.run([sys.executable, TOOL, *args], capture_output=True, text=True,
-                       timeout=120)
-    figures = {}
-    for text in p.stdout.splitlines():
-        m = FIGURE.match(text)
-        if m:
-            figures[m.group(1)] = float(m.group(2))
-    return p, figures
+    return figures("calloop.py", *args)
 
 
 def toggle(c, first, rounds):

@@ -1,5 +1,4 @@
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -9,9 +8,10 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import dnl  # noqa: E402
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from toolrun import figures  # noqa: E402
 
 TOOL = os.path.join(ROOT, "tools", "dnl.py")
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
 def line(steps_at=None):
@@ -30,14 +30,7 @@ def write(path, currents, codes=None):
 
 
 def run(path):
-    p = subprocess.run([sys.executable, TOOL, str(path)], capture_output=True, text=True,
-                       timeout=60)
-    figures = {}
-    for text in p.stdout.splitlines():
-        m = FIGURE.match(text)
-        if m:
-            figures[m.group(1)] = float(m.group(2))
-    return p, figures
+    return figures("dnl.py", path)
 
 
 # hand-made curves
