@@ -1,4 +1,4 @@
-* folder trim isolation: each pair's trim over its full range, the shift of every crossing
+* folder trim isolation: each pair's trim over its full range, the move of every crossing
 .param vt1=1.3 vt2=2.0 vt3=2.7 rtap=20k ibias=15u iref=20u cload=100f
 
 * The supply rises from zero and the run skips the operating point, and a ramp of
@@ -17,14 +17,11 @@ xdut vdd vss vin vr1 vr2 vr3 outp outn ibias ip1 in1 ip2 in2 ip3 in3 folder
 .option reltol=1e-6 vntol=1e-9 abstol=1e-14
 
 .control
-* each run opens a new plot: the crossings at code 128 stay in tran1
 set worst = 0
 
 * crossings at code 128
 tran 0.1u 230u 10u 0.1u uic
 let vod = v(outp) - v(outn)
-
-* A crossing not found reads as 1 kV here and 3 kV below, so its shift fails the row.
 let b1 = 1e3
 let b2 = 1e3
 let b3 = 1e3
@@ -45,38 +42,44 @@ foreach pair 1 2 3
     reset
     tran 0.1u 230u 10u 0.1u uic
     let vod = v(outp) - v(outn)
-    let c1 = 3e3
-    let c2 = 3e3
-    let c3 = 3e3
+
+    * A crossing not found reads as 3 kV at one end and 5 kV at the other, so that
+    * its move fails the row even when it is missing at both ends.
+    let c1 = 1e3 + 2e3 * $side
+    let c2 = 1e3 + 2e3 * $side
+    let c3 = 1e3 + 2e3 * $side
     meas tran c1 find v(vin) when vod=0 cross=1
     meas tran c2 find v(vin) when vod=0 cross=2
     meas tran c3 find v(vin) when vod=0 cross=3
-    let s1 = (c1 - tran1.b1) * 1000
-    let s2 = (c2 - tran1.b2) * 1000
-    let s3 = (c3 - tran1.b3) * 1000
-    foreach other 1 2 3
-      let so = s1
-      if $other = 2
-        let so = s2
-      end
-      if $other = 3
-        let so = s3
-      end
-      if $other = $pair
-        set own$side = $&so
-      else
-        let s = abs(so)
-        echo "shift $pair $other $side $&s"
-        if s > $worst
-          set worst = $&s
-        end
-      end
+    if $side = 1
+      set first = $curplot
     end
   end
   alterparam ipv$pair = 10e-6
   alterparam inv$pair = 10e-6
-  let range = $own1 - $own2
-  echo "own_range_mv_$pair = $&range"
+
+  * each crossing's move between the two ends, each run a plot of its own
+  let m1 = ({$first}.c1 - c1) * 1000
+  let m2 = ({$first}.c2 - c2) * 1000
+  let m3 = ({$first}.c3 - c3) * 1000
+  foreach other 1 2 3
+    let mo = m1
+    if $other = 2
+      let mo = m2
+    end
+    if $other = 3
+      let mo = m3
+    end
+    if $other = $pair
+      echo "own_range_mv_$pair = $&mo"
+    else
+      let m = abs(mo)
+      echo "move_mv_$pair$other = $&m"
+      if m > $worst
+        set worst = $&m
+      end
+    end
+  end
 end
 echo "other_shift_mv = $worst"
 .endc

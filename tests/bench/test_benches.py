@@ -77,26 +77,38 @@ def test_ac_takes_the_least_of_the_taps(freqs, least, tmp_path):
     assert f["gain_tap1"] == pytest.approx(1.2, rel=1e-3)
 
 
-# trimiso: the greatest shift of another crossing
+# trimiso: the greatest move of another crossing between the two ends of a trim range
 
-def shifted(k12=0.0, k13=0.0, k21=0.0, own=1000.0):
-    # K in V/A: 20 uA of trim moves a crossing by 20e-6 K volts
+def shifted(k12=0.0, k13=0.0, k21=0.0, own=1000.0, q12=0.0):
+    # K in V/A: d = ip - in swings from -20 uA to +20 uA, so K moves a crossing by
+    # 40e-6 K volts over the range; Q in V/A^2 moves both ends alike
     shifts = {(1, 2): k12, (1, 3): k13, (2, 1): k21,
               (1, 1): own, (2, 2): own, (3, 3): own}
-    return standin.crossings((1.3, 1.95, 2.6), shifts=shifts)
+    return standin.crossings((1.3, 1.95, 2.6), shifts=shifts, bends={(1, 2): q12})
 
 
-@pytest.mark.parametrize("k12,k13,worst", [(2.0, 3.0, 0.06), (3.0, 2.0, 0.06), (2.55, 0.0, 0.051)])
-def test_trimiso_takes_the_worst_other_shift(k12, k13, worst, tmp_path):
+@pytest.mark.parametrize("k12,k13,worst", [(1.0, 1.5, 0.06), (1.5, 1.0, 0.06),
+                                           (1.275, 0.0, 0.051)])
+def test_trimiso_takes_the_worst_other_move(k12, k13, worst, tmp_path):
     f, log = run("trimiso.sp", shifted(k12, k13), tmp_path)
     assert f["other_shift_mv"] == pytest.approx(worst, abs=0.002), log[-3000:]
+    assert f["move_mv_12"] == pytest.approx(40e-3 * k12, abs=0.002)
     # own trim: 20 mV up and 20 mV down
     assert f["own_range_mv_1"] == pytest.approx(40.0, rel=0.01)
 
 
 def test_trimiso_reads_the_other_pairs_too(tmp_path):
-    f, log = run("trimiso.sp", shifted(k21=2.5), tmp_path)
+    f, log = run("trimiso.sp", shifted(k21=1.25), tmp_path)
     assert f["other_shift_mv"] == pytest.approx(0.05, abs=0.002)
+
+
+# From code 128 crossing 2 moves +0.030 mV at one end and -0.025 mV at the other (K
+# 1.375 V/A gives 0.0275 mV, Q 6250 V/A^2 gives 0.0025 mV at both ends). A reading
+# from the middle gives 0.030 mV and passes; over the range it is 0.055 mV.
+@pytest.mark.parametrize("q12", [6250.0, -6250.0])
+def test_trimiso_takes_the_move_between_the_ends(q12, tmp_path):
+    f, log = run("trimiso.sp", shifted(k12=1.375, q12=q12), tmp_path)
+    assert f["other_shift_mv"] == pytest.approx(0.055, abs=0.001), log[-3000:]
 
 
 def test_trimiso_fails_when_a_crossing_is_missing(tmp_path):

@@ -13,16 +13,20 @@ def folder(body):
             + sense() + "\n" + body + "\n.ends\n")
 
 
-def crossings(roots, scale=1.0, shifts=None):
+def crossings(roots, scale=1.0, shifts=None, bends=None):
     """vod = scale * prod(vin - root), each root moved by K[i][j] times pair i's trim
-    current difference (ip - in) in V/A."""
+    current difference d = ip - in in V/A, and by Q[i][j] times d squared in V/A^2."""
     factors = []
     for j, x in enumerate(roots):
         moved = str(x)
         for i in range(3):
+            d = f"(i(Vip{i + 1}) - i(Vin{i + 1}))"
             k = (shifts or {}).get((i + 1, j + 1), 0)
             if k:
-                moved += f" + {k} * (i(Vip{i + 1}) - i(Vin{i + 1}))"
+                moved += f" + {k} * {d}"
+            q = (bends or {}).get((i + 1, j + 1), 0)
+            if q:
+                moved += f" + {q} * {d} * {d}"
         factors.append(f"(v(vin) - ({moved}))")
     vod = f"{scale} * " + " * ".join(factors)
     return folder(f"Bp outp vss V = 1.5 + ({vod}) / 2\nBn outn vss V = 1.5 - ({vod}) / 2")
