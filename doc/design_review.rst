@@ -28,10 +28,10 @@ costs a user a retry.
    * - D1
      - The three trim DACs fed the shared folding loads. In any Monte Carlo sample every DAC moves every crossing, so one knob serves three offsets
      - high
-     - Each DAC acts only on its own pair, through a split source with Rs (R2 drops the gate-resistor option)
-     - own_trim_isolation in ``signoff run signoff/frontend.toml`` on the extracted folder: 0.044 mV at ss, the worst corner, against 0.05 (doc/datasheet.md). tests/bench/test_benches.py checks the bench's arithmetic on stand-in folders
+     - Each DAC feeds its own pair's split source with Rs, not the shared loads (R2 drops the gate-resistor option)
+     - own_trim_isolation on the extracted folder, each other crossing between the two ends of a trim range (``signoff sim signoff/frontend.toml trimiso`` at commit b28ac3e): 0.081 mV at ss against 0.05, in signoff/pending. tests/bench/test_benches.py checks its arithmetic on stand-in folders
      - 1 (folder), 4
-     - shown on the folder
+     - open at ss
    * - D2
      - A unit resistor painted as xhrpoly extracts as res_high_po (320 ohm/sq), so LVS fails or every resistor is 6.25 times low
      - high

@@ -12,16 +12,16 @@ inverse R-2R offset trim, foreground calibration, bandgap and reference ladder).
 This release holds the library's finger rows, guard rings, differential pairs,
 interdigitated current mirrors, res_xhigh_po units and rows, inverse R-2R dividers and
 common-centroid PNP arrays, with twenty-four primitive cells signed off in DRC, LVS and
-extraction, and the project's matching rule. Of the blocks of the front end, the fold-by-3 folder (blocks/folder) is
-drawn from the primitives, signed off in DRC, LVS and extraction, and meets folder_bw,
-fold_count and own_trim_isolation after extraction at every corner (doc/datasheet.md).
-The bandgap (blocks/bandgap) is drawn and signed off alike, and meets bg_tc, bg_linereg
-and own_startup after extraction at every corner and own_bg_tc_mc on 40 mismatch samples
-(doc/bandgap.md). The trim DAC
-(blocks/trimdac) is drawn and signed off alike, and meets trim_eq1 and
-own_trim_eq1_frontend after extraction at every corner (doc/trimdac.md). The other blocks are not built yet: `signoff/pending` lists every
-open row and every
-unbuilt part.
+extraction, and the project's matching rule. Of the blocks of the front end, the
+fold-by-3 folder (blocks/folder) is drawn from the primitives, signed off in DRC, LVS
+and extraction, and meets folder_bw and fold_count after extraction at every corner
+(doc/datasheet.md). It misses own_trim_isolation at ss, which stands in
+`signoff/pending`. The bandgap (blocks/bandgap) is drawn and signed off alike, and meets
+bg_tc, bg_linereg and own_startup after extraction at every corner and own_bg_tc_mc on
+40 mismatch samples (doc/bandgap.md). The trim DAC (blocks/trimdac) is drawn and signed
+off alike, and meets trim_eq1 and own_trim_eq1_frontend after extraction at the five
+corners of the specification (doc/trimdac.md). The other blocks are not built yet:
+`signoff/pending` lists every open row and every unbuilt part.
 
 ## Use
 

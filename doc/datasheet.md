@@ -5,8 +5,8 @@ Three NMOS differential pairs compare the input with three reference taps. Their
 drains are cross-connected, so that the differential output changes sign once at each
 tap. Common-gate cascodes keep the folding nodes apart from the resistor loads, and
 two source followers drive 100 fF on each output. Each pair's offset is trimmed through
-its own split source, so that its trim DAC moves its own crossing alone (review rows D1
-and R2).
+its own split source, so that its trim DAC moves its own crossing and the others
+far less (review rows D1 and R2).
 
 ## Design
 
@@ -29,9 +29,10 @@ code moves every crossing the way that the comparator's reading at that tap asks
 Each pair's two halves have their own sources, sa and sb, joined by Rs and each pulled
 down by a half tail. The trim DAC's two output currents flow into sa (port ip_i) and sb
 (port in_i). A shift of the split between them moves the pair's crossing by
-(1 + eta) Rs Iref/256 a code, with eta the body effect of the pair (review row E2). A
-pair that is fully switched carries the same current at every code, which is why the
-other crossings stay put.
+(1 + eta) Rs Iref/256 a code, with eta the body effect of the pair (review row E2). The
+trimmed pair's split sources move with its code, and so does the part of its current
+that reaches the shared folding nodes. The other crossings therefore move a little,
+by the figure in Results, and row own_trim_isolation misses at ss (signoff/pending).
 
 The cascodes' gates sit on vdd. The folding nodes then follow vdd less one cascode Vgs
 and stay high enough for pair 3 at the top tap. A pair's tail headroom at the lowest
@@ -50,10 +51,11 @@ tap sets the lowest tap, and the isolation of the crossings sets the taps' spaci
 
 ## Operating conditions of the benches
 
-The benches in benches/ drive the folder as the front end will. Each tap comes from an
+The benches in benches/ drive the folder from ideal sources. Each tap comes from an
 ideal source through 20 kOhm, the tap resistance of the reference ladder at ff and
--40 C (review row E3). The taps are 1.3, 2.0 and 2.7 V. ibias is 15 uA and Iref is
-20 uA, and both currents follow the supply as the bias source's and the DAC's do.
+-40 C (review row E3). The taps are 1.3, 2.0 and 2.7 V. ibias is 15 uA. The trim
+currents come from ideal current sources, 10 uA into each split source at code 128,
+with Iref 20 uA. Both currents follow the supply as the bias source's and the DAC's do.
 
 The fold and trimiso benches raise the supply from zero and ramp the input at 10 mV/us
 in place of a .dc sweep, and the ac bench starts each operating point from nodesets at
@@ -65,17 +67,18 @@ false solutions that .dc finds.
 The figures are on the extracted folder, with the layout's wiring capacitance, at the
 five corners of the specification (tt 3.3 V 27 C, ss 3.0 V 125 C, ff 3.6 V -40 C, sf
 and fs 3.3 V 27 C), unless the table says otherwise. The column run names the command
-below that made the figure, each run at commit 4b0b90e.
+below that made the figure.
 
 | parameter | conditions | min | typ | max | unit | run |
 |---|---|---|---|---|---|---|
 | zero crossings of outp - outn | input 0.9 to 3.1 V | 3 | 3 | 3 | count | 1 |
 | crossing less its tap | code 128 at each pair | -0.87 | | 0.96 | mV | 1 |
 | gain at a crossing | | 1.18 (ss, tap 3) | 1.40 (tt, tap 2) | 1.55 (ff, tap 3) | V/V | 1 |
-| -3 dB bandwidth, least of the three taps | 100 fF on each output | 236.1 (ss) | 279.8 (tt) | 338.0 (ff) | MHz | 1 |
-| shift of a pair's crossing over its trim range | codes 0 to 255 | 34.9 (ff) | 43.4 (tt) | 51.4 (ss) | mV | 1 |
-| input-referred trim step, range/256 | | 0.136 (ff) | 0.169 (tt) | 0.201 (ss) | mV | 1 |
-| shift of another crossing over a pair's trim range | | | 0.018 (tt) | 0.044 (ss) | mV | 1 |
+| -3 dB bandwidth, least of the three taps | 100 fF on each output, ideal trim current sources | 236.1 (ss) | 279.8 (tt) | 338.0 (ff) | MHz | 1 |
+| -3 dB bandwidth at tap 2 | three extracted trim DACs on the split sources | 218.3 (ss) | | | MHz | 6 |
+| shift of a pair's crossing over its trim range | codes 0 to 255 | 34.9 (ff) | 43.4 (tt) | 51.4 (ss) | mV | 5 |
+| input-referred trim step, range/256 | | 0.136 (ff) | 0.169 (tt) | 0.201 (ss) | mV | 5 |
+| move of another crossing over a pair's trim range, row own_trim_isolation | codes 0 to 255 | 0.022 (ff) | 0.035 (tt) | 0.081 (ss) | mV | 5 |
 | standard deviation of a crossing, 40 mismatch samples | tt, ss, ff | 3.56 (ff, pair 3) | 4.99 (tt, pair 1) | 5.27 (ss, pair 1) | mV | 2 |
 | supply current, trim currents left out | input at tap 2 | 236.8 (fs) | 268.6 (tt) | 304.8 (sf) | uA | 3 |
 | output common mode | input at tap 2 | 1.42 (ss) | 1.71 (tt) | 2.04 (ff) | V | 3 |
@@ -83,10 +86,12 @@ below that made the figure, each run at commit 4b0b90e.
 
 | run | command |
 |---|---|
-| 1 | `signoff run signoff/frontend.toml`: rows folder_bw, fold_count and own_trim_isolation in its report, and the figures that the ac, fold and trimiso benches print in build/signoff/frontend/spec |
-| 2 | `signoff sim signoff/frontend.toml fold --corner C --samples 40 -j 3`, for C in tt, ss and ff |
-| 3 | `signoff sim signoff/frontend.toml fop --corner C`, at each corner |
-| 4 | `signoff sim signoff/frontend.toml fss --schematic --corner tt` |
+| 1 | `signoff run signoff/frontend.toml` at commit 4b0b90e: rows folder_bw and fold_count in its report, and the figures that the ac, fold and trimiso benches print in build/signoff/frontend/spec |
+| 2 | `signoff sim signoff/frontend.toml fold --corner C --samples 40 -j 3` at commit 4b0b90e, for C in tt, ss and ff |
+| 3 | `signoff sim signoff/frontend.toml fop --corner C` at commit 4b0b90e, at each corner |
+| 4 | `signoff sim signoff/frontend.toml fss --schematic --corner tt` at commit 4b0b90e |
+| 5 | `signoff sim signoff/frontend.toml trimiso` at commit b28ac3e |
+| 6 | the ac bench at ss with three extracted trim DACs in place of the ideal trim sources, as review row F2 gives it. No committed bench runs this case. |
 
 The trim range covers six standard deviations of a crossing at every corner: 31.6 mV
 at ss against a range of 49.3 mV, 30.0 mV at tt against 42.0 mV and 28.9 mV at ff

@@ -71,7 +71,7 @@ the square root of 3072 um2, times the square root of 2) and 0.27 mV for the sin
 
 | port | direction | meaning |
 |---|---|---|
-| vdd, vss | supply | 3.0 to 3.6 V, ground and substrate |
+| vdd, vss | supply | 3.0 to 3.6 V, ground and substrate. At -40 C with vdd at 3.0 V the DAC is not monotonic and misses Eq. (1) (Results). |
 | iref | in | Iref, 20 uA, into the divider's top from a PMOS source; stands 0.39 V or more under vdd |
 | outp, outn | out | the two output currents, into the folder pair's split sources; hold their value from 0.3 to 1.7 V |
 | d1 to d8 | in | 3.3 V logic, d1 the MSB; a set bit sends its branch to outp |
@@ -115,6 +115,12 @@ command below that made the figure.
 | 3 | `signoff sim signoff/frontend.toml trim --corner tt --samples 40 -j 2` at commit ef8ba97, whose trim bench clamped iref above only; `signoff run` in CI at commit 330e0bb printed the same trim_dnl, 0.146 to 0.792 LSB |
 | 4 | `signoff sim signoff/frontend.toml trimstep --corner tt,ss,ff,sf,fs --samples 0 -j 2` at commit 8c5f1f7 |
 | 5 | `make blocks` at commit 8c5f1f7, read back in Magic |
+
+The five corners leave out the cold end at the least supply. At -40 C with vdd at
+3.0 V, inside the supply range and the specification's temperature range, the DAC is
+not monotonic and misses Eq. (1). The cascode that carries nearly all of Iref then
+needs more gate drive than its booster loop gives, and the loop no longer holds that
+summing node. No bench of the project runs this point.
 
 The largest DNL without mismatch falls on code 1. At code 1 the side that carries
 1/256 of Iref holds its summing node about 1 mV under the other's, since its booster
