@@ -16,15 +16,18 @@ BLOCK_GDS := $(BLOCKS:%=build/gds/%.gds)
 MATCH := $(wildcard cells/*.match blocks/*/*.match)
 RTL := $(basename $(notdir $(wildcard rtl/*.v)))
 RTL_SO := $(RTL:%=build/rtl/%.so)
+# blocks that signoff simulates from the project's own extraction
+MERGED := build/merged/trimdac.spice
 
 # Both would write build/gds/NAME.gds.
 $(if $(filter $(CELLS),$(BLOCKS)),$(error cells and blocks share the names $(filter $(CELLS),$(BLOCKS))))
 
-.PHONY: all cells blocks rtl test test-lib test-rule test-bench test-tools test-rtl check-match signoff clean
-all: cells blocks rtl
+.PHONY: all cells blocks merged rtl test test-lib test-rule test-bench test-tools test-rtl check-match signoff clean
+all: cells blocks merged rtl
 
 cells: $(CELL_GDS)
 blocks: $(BLOCK_GDS)
+merged: $(MERGED)
 
 # one Magic run a cell or block, the script named by $<
 define draw
@@ -42,6 +45,15 @@ build/gds/%.gds: cells/%.tcl $(LIB)
 .SECONDEXPANSION:
 $(BLOCK_GDS): build/gds/%.gds: blocks/$$*/$$*.tcl $(LIB)
 	$(draw)
+
+# Magic's extraction with parallel fingers merged, which signoff simulates in place of
+# its own (extracted in signoff/frontend.toml)
+build/merged/%.spice: build/gds/%.gds tools/extract.tcl $(LIB)
+	@mkdir -p build/merged build/log
+	CIRPAVE_CELL=$* CIRPAVE_NETLIST=$@ CIRPAVE_WORK=build/merged/$* CIRPAVE_MAG=build/mag \
+		$(MAGIC) tools/extract.tcl > build/log/$*.extract.log 2>&1 \
+		|| { tail -20 build/log/$*.extract.log; exit 1; }
+	@test -s $@
 
 # The d_cosim library of each module, built by ngspice's vlnggen (Verilator). vlnggen
 # exits 0 when Verilator fails, so the old library is removed first and looked for after.
@@ -81,11 +93,11 @@ test-bench:
 test-tools:
 	$(PYTHON_EXE) -m pytest -q tests/tools
 
-signoff: cells rtl
+signoff: cells merged rtl
 	signoff run signoff/frontend.toml
 
 # every step runs, so one run shows all that fails
-test: cells blocks rtl
+test: cells blocks merged rtl
 	@rc=0; for t in test-lib test-rule test-bench test-tools test-rtl check-match signoff; do \
 		s=$$(date +%s); $(MAKE) --no-print-directory $$t || { rc=1; echo "step $$t FAILED"; }; \
 		echo "step $$t: $$(( $$(date +%s) - s )) s"; \

@@ -44,11 +44,14 @@ parameter with an error naming it and draws nothing.
 ## Commands
 
     make          # draws every cell and block from its script: build/mag/*.mag, build/gds/*.gds,
+                  # extracts the trim DAC with parallel fingers merged: build/merged/trimdac.spice,
                   # and builds each rtl/ module for d_cosim: build/rtl/*.so
     make test     # library tests (tcltest in Magic), rule, bench and tools tests (pytest), the stand-in's
                   # Icarus Verilog bench, the matching rule, then `signoff run signoff/frontend.toml` whole
     make cells        # the primitive cells only
     make blocks       # the blocks only (blocks/NAME/NAME.tcl), each with its subcells
+    make merged       # Magic's extraction of the trim DAC with parallel fingers merged, which signoff
+                      # simulates in place of its own (doc/build-time.md)
     make rtl          # each rtl/NAME.v as build/rtl/NAME.so, through ngspice's vlnggen (Verilator)
     make test-rtl     # the Icarus Verilog bench of rtl/cal_probe.v (tests/rtl)
     make test-bench   # the benches' arithmetic on stand-in folders and bandgaps (tests/bench)
@@ -76,7 +79,7 @@ Built files go to build/ only; GDS, extraction output and waveforms are never co
                     guard.tcl (rings), pair.tcl (differential pairs), mirror.tcl (current
                     mirrors), res.tcl (resistor units, rows and R-2R dividers), pnp.tcl (PNP
                     devices and arrays), block.tcl (placing, paths, vias and ports of blocks),
-                    draw.tcl (batch driver)
+                    netlist.tcl (mult on merged instances), draw.tcl (batch driver)
     cells/          primitive cells: NAME.tcl (layout script), NAME.spice (hand-written
                     schematic), NAME.match (matching intent read by the rule)
     blocks/         one folder a block of the front end: NAME.tcl, NAME.spice, NAME.match
@@ -88,7 +91,8 @@ Built files go to build/ only; GDS, extraction output and waveforms are never co
                     dummies of resistor rows, the MSB branch's centroid of R-2R dividers,
                     the ratio, dummy ring, base rings and centroid of PNP arrays, in a cell
                     or in a block whose groups share nets
-    tools/          dnl.py (DNL and monotonicity of the trim DAC from the trim bench's 256
+    tools/          extract.tcl (Magic's extraction of a block with parallel fingers merged),
+                    dnl.py (DNL and monotonicity of the trim DAC from the trim bench's 256
                     currents), calloop.py (Monte Carlo of the calibration loop of one pair),
                     loopgain.py (a loop broken at a net's gates, run by the bgloop bench),
                     bghand.py (the bandgap's hand checks on its benches' logs), plot_vbg.py

@@ -552,6 +552,25 @@ and the GDS holds them all. make stops when a block and a cell of cells/ share a
 A block names the primitives it draws after itself, since a subcell named as a cell of
 cells/ would overwrite that cell's build/mag/NAME.mag.
 
+### Merged extraction
+
+`make merged` runs tools/extract.tcl in Magic on each block that signoff simulates from
+the project's own netlist, now the trim DAC alone. Magic extracts the flat block with its
+wiring capacitance and writes one instance for each set of parallel fingers, with
+m = N. cirpave::multiplied then adds mult = N to each such line, since the kit's fet and
+pnp models divide their mismatch by mult. The netlist goes to build/merged/NAME.spice,
+and the `extracted` key of the block in signoff/frontend.toml names it.
+
+| input | meaning |
+|---|---|
+| CIRPAVE_CELL | the block |
+| CIRPAVE_MAG | the folder of its layouts, build/mag |
+| CIRPAVE_WORK | a folder for the .ext files, build/merged/NAME |
+| CIRPAVE_NETLIST | the netlist written |
+
+The run fails when the layout is missing, when a merged line cannot be read, and when
+resistors are merged, since ngspice ignores m on the kit's resistor cells.
+
 ## Cells
 
 The cells in cells/ are drawn by `make` and signed off in DRC, LVS and extraction by
