@@ -30,7 +30,7 @@ if {[catch {
     set lines [split [read $in] \n]
     close $in
     set merged {}
-    foreach line $lines {
+    foreach line [cirpave::ordered $lines] {
         lappend merged [cirpave::multiplied $line]
     }
     set out [open $netlist w]

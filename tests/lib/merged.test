@@ -59,3 +59,17 @@ test merged-missing "a layout that is not there fails the run" -body {
     file mkdir [file join $dir lay]
     merged_run $dir nokit_cell
 } -match glob -result {failed {extract: no layout */nokit_cell.mag}}
+
+test ordered-caps "capacitors in either order come out alike, other lines in place" -body {
+    set a [cirpave::ordered {{.subckt x a b} {X0 a b} {C0 b a 1f} {C1 a c 2f} {.ends}}]
+    set b [cirpave::ordered {{.subckt x a b} {X0 a b} {C0 c a 2f} {C1 a b 1f} {.ends}}]
+    list [expr {$a eq $b}] $a
+} -result {1 {{.subckt x a b} {X0 a b} {C0 a b 1f} {C1 a c 2f} .ends}}
+
+test ordered-floating "Magic's note on a floating net stays with its capacitor" -body {
+    cirpave::ordered {{C7 mid1 vss 6.36354f $ **FLOATING} {C8 a b 1f}}
+} -result {{C0 a b 1f} {C1 mid1 vss 6.36354f $ **FLOATING}}
+
+test ordered-garbled "a capacitor line that cannot be read is refused" -body {
+    cirpave::ordered {{C0 a b} {X0 a b}}
+} -returnCodes error -result "unread capacitor: C0 a b"
