@@ -92,7 +92,7 @@ costs a user a retry.
      - R-2R unit mismatch at the major carry: a unit of w 1.41 l 10 gives a DNL sigma of 1.43 LSB at 127 to 128
      - high
      - A unit near 240 um2 (w 5.73). cirpave::r2r places every 2R branch mirror-symmetric about the row's centre, so the MSB branch's centroid is the rest's
-     - the cell r2r8_w5p73l42 passes drc, lvs and pex, and the rule reads its MSB and rest centroids 0.000 um apart. The trim DAC's divider of w 5.73 l 80 units: ``signoff sim signoff/frontend.toml trim --corner tt --samples 40`` prints dnl_lsb 0.146 to 0.792 and monotonic 1 in all 40 samples after extraction, with the DNL at the major carry at a sigma of 0.308 LSB (doc/trimdac.md)
+     - the cell r2r8_w5p73l42 passes drc, lvs and pex, and the rule reads its MSB and rest centroids 0.000 um apart. The trim DAC's divider of w 5.73 l 80 units: ``signoff sim signoff/frontend.toml trim --corner tt --samples 40`` at commit ef8ba97 printed dnl_lsb 0.146 to 0.792 and monotonic 1 in all 40 samples on signoff's extraction, with the DNL at the major carry at a sigma of 0.308 LSB (doc/trimdac.md). On the merged extraction of commit a2a1a6f the carry's sigma reads 0.255 LSB (doc/build-time.md)
      - 2
      - shown
    * - D11
@@ -134,14 +134,14 @@ costs a user a retry.
      - An R-2R divider splits in binary only with both outputs at one voltage. Across Rs they differ by the trim voltage, about 4.6 LSB at code 192 for 0.2 V across the divider
      - high
      - Both outputs held at one voltage (E1). Eq. (1) is also held at the front end's output voltages (own_trim_eq1_frontend)
-     - ``ngspice -b benches/studies/r2r_unequal_outputs.sp`` (ideal resistors, R 10 kOhm, Iref 20 uA, code 192, outputs 11.5 mV apart) prints eq1_error_lsb = -4.6, and 0 with equal outputs. own_trim_eq1_frontend after extraction: 0.341 LSB at most, at ss (``signoff sim signoff/frontend.toml trimfe --corner tt,ss,ff,sf,fs``)
+     - ``ngspice -b benches/studies/r2r_unequal_outputs.sp`` (ideal resistors, R 10 kOhm, Iref 20 uA, code 192, outputs 11.5 mV apart) prints eq1_error_lsb = -4.6, and 0 with equal outputs. own_trim_eq1_frontend after extraction: 0.341 LSB at most, at ss (``signoff sim signoff/frontend.toml trimfe --corner tt,ss,ff,sf,fs`` at commit 8c5f1f7, on signoff's extraction)
      - 2, 4
      - shown
    * - E1
      - Two cascodes on one gate leave the DAC outputs apart by Vgs(Ip) - Vgs(In): 63.5 mV at code 192 at tt, errors of 55 to 201 LSB at the one-bit codes, not monotonic
      - high
      - Regulated cascodes hold both summing nodes one booster Vsg under vdd. The divider's 0.56 V at tt allows a regulation offset sigma of 0.56 mV for 0.25 LSB at 3 sigma
-     - trim_eq1 after extraction: 0.347 LSB at most, at ss (``signoff sim signoff/frontend.toml trim --corner tt,ss,ff,sf,fs``). The 40 samples at tt read the summing nodes apart at code 128 with a sigma of 0.388 mV, which moves the carry by 0.17 LSB at 3 sigma (doc/trimdac.md)
+     - trim_eq1 after extraction: 0.347 LSB at most, at ss (``signoff sim signoff/frontend.toml trim --corner tt,ss,ff,sf,fs`` at commit 8c5f1f7, on signoff's extraction). The 40 samples at tt read the summing nodes apart at code 128 with a sigma of 0.388 mV, which moves the carry by 0.17 LSB at 3 sigma (doc/trimdac.md)
      - 2
      - shown
    * - E2
@@ -298,6 +298,20 @@ costs a user a retry.
      - the fold bench on the extracted frontend and the reference's datasheet (neither built yet)
      - 3, 4
      - open
+   * - F4
+     - The trim Monte Carlo's short form by superposition misreads the DAC. Built from code 0 and the one-bit codes, it read code 255 0.93 LSB off at tt and 1.76 LSB at ss, and 13 of 40 samples non-monotonic that the full sweep finds monotonic. An offset between the summing nodes enters as a product of bits
+     - high
+     - No superposition: the trim bench keeps all 256 codes in every run. Its cost falls with the merged extraction (F5). Fewer points a code step were tried and left out
+     - benches/trim.sp steps all 256 codes. doc/build-time.md: 3.02 ms a point on the merged netlist against 7.75 ms at tt. A 5 us period moved eq1_error_lsb by 0.018 LSB, and a greatest step of 2 us left for a false solution. The 2-core CI time is in doc/build-time.md
+     - 2
+     - shown
+   * - F5
+     - Netlists of the front end's size cost far more than the budget assumed. The folder with three extracted DACs took 15.2 to 18.9 s to expand and 23.3 ms a point. The kit's model is a subcircuit of 88 binned cards expanded for every instance, and the extraction has one instance a finger, 307 in the trim DAC against 66 devices
+     - high
+     - The trim DAC is simulated from the project's own extraction through signoff's ``extracted`` key: tools/extract.tcl merges parallel fingers with m = N and mult = N. own_bg_tc_mc runs on the bandgap alone (bench bgmc)
+     - doc/build-time.md, Merged extraction of the trim DAC, at commit a2a1a6f: 83 instances, trimfe's set-up 3.5 s against 26.9 s, every figure of trim and trimfe at the five corners within 0.0061 LSB and 0.012 mV of signoff's extraction, and the 40 samples' spreads side by side. tests/lib/merged.test. The folder and the bandgap stay on signoff's extraction
+     - 4, 5
+     - shown on the trim DAC
    * - F6
      - A cap of 1,500 points lies under the calibration run's floor: a start-up of 161 points, 60 decisions at 23.5 points or more and about 370 points for the crossing ramps make about 1,940, so such a cap fails every run or forces decisions on unsettled states
      - high

@@ -42,3 +42,68 @@ the benches not yet committed) and the Monte Carlo at commit ef8ba97.
 The trim bench takes 15 to 50 s a run, since it steps 256 codes in a transient of
 2.61 ms where .dc leaves for false solutions (review row P4). The Monte Carlo is the
 largest part of the spec check.
+
+## Merged extraction of the trim DAC
+
+Magic's extraction, which signoff makes by default, writes one instance a finger: 307
+instances in the trim DAC for 66 devices of the schematic, each a copy of the kit's
+binned model. `make merged` writes the project's own netlist with parallel fingers
+merged (doc/library.md, Merged extraction), 83 instances with m and mult, and the
+trim DAC's `extracted` key makes signoff simulate it. The folder and the bandgap stay
+on signoff's extraction. Both netlists carry the same wiring capacitance within 0.7 %:
+3872 fF in the merged netlist and 3845 fF in Magic's, as signoff's pex check reads them.
+
+One run of each bench at tt, each netlist on a core of its own of the 8-core machine,
+the decks of the runs below with ngspice's `rusage` added. The trimfe bench holds the
+folder, on Magic's extraction in both cases, and three trim DACs.
+
+| bench | netlist | instances in the cells | load and set-up | simulation | points | a point |
+|---|---|---|---|---|---|---|
+| trim | one instance a finger | 307 | 3.6 s | 57.9 s | 7,473 | 7.75 ms |
+| trim | merged | 83 | 1.1 s | 22.1 s | 7,334 | 3.02 ms |
+| trimfe | one instance a finger | 426 | 26.9 s | 79.4 s | 1,834 | 43.3 ms |
+| trimfe | merged | 202 | 3.5 s | 29.6 s | 1,889 | 15.6 ms |
+
+The figures on the two netlists, each corner's merged figure less the figure of one
+instance a finger, from `signoff sim signoff/frontend.toml trim --corner
+tt,ss,ff,sf,fs --samples 0 -j 3` and the same for trimfe at commit a2a1a6f, against
+the CI run at commit fb16305:
+
+| bench | figure | largest difference | where |
+|---|---|---|---|
+| trim | eq1_error_lsb | +0.0036 LSB, 0.1597 against 0.1633 | ff |
+| trim | dnl_lsb | +0.0061 LSB | ff |
+| trim | summing_apart_mv | +0.012 mV | ff |
+| trim | summing_v, divider_top_v, dnl_code, monotonic | none | |
+| trimfe | eq1_error_lsb, own_tap_eq1_error_lsb | -0.0027 LSB | ss |
+| trimfe | trim_voltage_max_mv, source_low_v, source_high_v | 0.0003 mV, 10 uV | |
+
+The differences in the trim bench come from the transient's time steps. With
+reltol 1e-4 in place of the default 1e-3, the ff deck reads eq1_error_lsb 0.159706 on
+both netlists, and dnl_lsb 0.14590 and 0.14576 (the merged netlist as extract.tcl wrote
+it at commit 4a30bb1, before its capacitors were put in order). The order of the capacitors
+in the netlist alone moved eq1_error_lsb at tt by 0.004 LSB, so extract.tcl writes
+them in one order.
+
+The 40 mismatch samples at tt, `signoff sim signoff/frontend.toml trim --corner tt
+--samples 40 -j 6` at commit a2a1a6f, against the same CI run:
+
+| figure | one instance a finger | merged |
+|---|---|---|
+| DNL at the major carry, sigma | 0.308 LSB | 0.255 LSB |
+| summing nodes apart at code 128, sigma | 0.388 mV | 0.406 mV |
+| eq1_error_lsb, sigma | 0.0333 LSB | 0.0334 LSB |
+| dnl_lsb, mean | 0.304 LSB | 0.288 LSB |
+| dnl_lsb, greatest | 0.792 LSB | 0.676 LSB |
+| samples over trim_dnl's 0.5 LSB | 1 | 2 |
+| monotonic | 40 of 40 | 40 of 40 |
+
+A sigma from 40 samples is known to about 11 %, so two independent draws differ by
+a ratio of 0.83 in about one run of six. The carry's 0.255 LSB lies at the hand figure
+of 0.26 LSB for the units alone (doc/trimdac.md).
+
+The trim bench's points a code step were tried lower too, on the tt deck. A period of
+5 us in place of 10 us took 5,482 points in place of 7,473 and moved eq1_error_lsb by
+0.018 LSB. A greatest time step of 2 us or 5 us in place of 1 us left for a false
+solution with the divider's top at 9.9 and 17.3 V, with no fewer Newton iterations.
+The bench keeps its period and step.

@@ -86,6 +86,11 @@ trim bench holds both outputs at 1.0 V. The trimfe bench puts three DACs on the
 folder's split sources, with the input at each tap in turn. The column run names the
 command below that made the figure.
 
+Runs 1 to 4 simulated signoff's extraction, one instance a finger. signoff now
+simulates the project's merged extraction of the block (`make merged`). doc/build-time.md
+sets the two side by side at the five corners and over 40 samples. On the merged
+extraction two of the 40 samples miss the stretch row trim_dnl.
+
 | parameter | conditions | min | typ | max | unit | run |
 |---|---|---|---|---|---|---|
 | Eq. (1) error, row trim_eq1 | one-bit codes and 255 | 0.160 (ff) | 0.204 (tt) | 0.347 (ss) | LSB | 1 |
