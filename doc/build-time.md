@@ -29,6 +29,19 @@ the shared machine (`make -j8 test`, nproc 8), took 922 s for make-test. Of that
 `signoff run signoff/frontend.toml` took 676 s: drc 33 s, lvs 12 s, pex 11 s, spec
 447 s and faults 228 s.
 
+The bound is 60 minutes on two cores. `.ci/run` in a fresh clone of main, with HOME
+empty and CI=true, under `taskset -c 0,1` on the 8-core machine, one run at each commit:
+
+| commit | netlist of the trim DAC | make-test | signoff | spec | faults | whole run |
+|---|---|---|---|---|---|---|
+| fb16305 | signoff's, one instance a finger | 3968 s | 3598 s | 2971 s | 627 s | 66 min 12 s |
+| a2a1a6f | merged | 1755 s | 1333 s | 1096 s | 235 s | 29 min 16 s |
+
+In both runs the library tests took about 3 minutes and the rule tests 2.5 minutes.
+Magic's capacitor values differ in their last digit from one extraction to the next,
+so trim_dnl's samples in the second run differ from those of the merged run below by
+up to 0.010 LSB.
+
 The trim DAC's share was measured with `signoff sim` on its own, `-j 2`, during this
 work: the two corner runs on the trim DAC of commit c3f6956 (boosters of w 16 on 1 uA,
 the benches not yet committed) and the Monte Carlo at commit ef8ba97.
