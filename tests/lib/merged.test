@@ -20,7 +20,7 @@ test multiplied-garbled "an M that is not a count is refused" -body {
 
 # the tool in a new Magic, on a layout saved to a folder of its own
 proc merged_run {dir cell} {
-    set root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set root [tlib::pdkroot]
     set rc [file join $root sky130A libs.tech magic sky130A.magicrc]
     set tool [file normalize [file join $::tlib_here .. .. tools extract.tcl]]
     set ::env(CIRPAVE_CELL) $cell

@@ -6,6 +6,11 @@ namespace eval tlib {
     array set mirrors {}
 }
 
+# the kit's root, as make exports it
+proc tlib::pdkroot {} {
+    expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}
+}
+
 # Devices of CELL as Magic extracts it, in the folder the tests run in: model, x y (the
 # lower-left corner of the gate), l w, sub, gate and sd nets, lengths in um. The style
 # is ngspice(si), whose scale line gives lengths in centimicrons; the default style

@@ -16,7 +16,7 @@ proc readme_session {dir drop} {
     puts $s [join $lines \n]
     puts $s "quit -noprompt"
     close $s
-    set root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set root [tlib::pdkroot]
     set rc [file join $root sky130A libs.tech magic sky130A.magicrc]
     set old [pwd]
     cd $dir

@@ -35,7 +35,7 @@ proc hand_ohm {w l} {
 # Simulate units (cells with ports a b vss) at 0.1 V in one ngspice run, the kit's
 # models at tt, 25 C; return the resistance of each, by cell name.
 proc simulate_ohm {cells} {
-    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set pdk [tlib::pdkroot]
     set deck "* cirpave unit resistance\n.lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 25\n"
     set control ".control\nop\n"
     foreach cell $cells {

@@ -114,7 +114,7 @@ test split-guard-none "split pair with guard none: no tap, no body port" -body {
 # The break is the kit's Magic deck's MV diffusion spacing, read from its drc section
 # (values in nm).
 test split-break-deck "the break, R(mvdiff_sp), is the MV diffusion spacing (diff/tap.15a) of sky130A.tech" -body {
-    set root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set root [tlib::pdkroot]
     set f [open [file join $root sky130A libs.tech magic sky130A.tech]]
     set text [read $f]
     close $f
