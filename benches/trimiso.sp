@@ -19,7 +19,8 @@ xdut vdd vss vin vr1 vr2 vr3 outp outn ibias ip1 in1 ip2 in2 ip3 in3 folder
 .control
 set worst = 0
 
-* crossings at code 128
+* Crossings at code 128, printed only; a crossing not found reads as 1 kV. fold_count
+* holds the crossings at code 128.
 tran 0.1u 230u 10u 0.1u uic
 let vod = v(outp) - v(outn)
 let b1 = 1e3

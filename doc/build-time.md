@@ -67,7 +67,10 @@ on signoff's extraction. Both netlists carry the same wiring capacitance within 
 3872 fF in the merged netlist and 3845 fF in Magic's, as signoff's pex check reads them.
 
 One run of each bench at tt, each netlist on a core of its own of the 8-core machine,
-the decks of the runs below with ngspice's `rusage` added. The trimfe bench holds the
+with ngspice's `rusage` added to the decks. The decks of one instance a finger are those
+of the CI run at commit fb16305. The merged trimfe deck is that of the run at commit
+a2a1a6f below, and the merged trim deck that of a run at commit 4a30bb1, whose netlist
+held the same instances with its capacitors in Magic's order. The trimfe bench holds the
 folder, on Magic's extraction in both cases, and three trim DACs.
 
 | bench | netlist | instances in the cells | load and set-up | simulation | points | a point |
