@@ -87,7 +87,7 @@ the CI run at commit fb16305:
 
 | bench | figure | largest difference | where |
 |---|---|---|---|
-| trim | eq1_error_lsb | +0.0036 LSB, 0.1597 against 0.1633 | ff |
+| trim | eq1_error_lsb | +0.0036 LSB, 0.1633 merged against 0.1597 | ff |
 | trim | dnl_lsb | +0.0061 LSB | ff |
 | trim | summing_apart_mv | +0.012 mV | ff |
 | trim | summing_v, divider_top_v, dnl_code, monotonic | none | |
@@ -97,9 +97,9 @@ the CI run at commit fb16305:
 The differences in the trim bench come from the transient's time steps. With
 reltol 1e-4 in place of the default 1e-3, the ff deck reads eq1_error_lsb 0.159706 on
 both netlists, and dnl_lsb 0.14590 and 0.14576 (the merged netlist as extract.tcl wrote
-it at commit 4a30bb1, before its capacitors were put in order). The order of the capacitors
-in the netlist alone moved eq1_error_lsb at tt by 0.004 LSB, so extract.tcl writes
-them in one order.
+it at commit 4a30bb1, before its capacitors were put in order). Remaking the merged netlist,
+its capacitors in another order, moved eq1_error_lsb at tt by 0.004 LSB, so extract.tcl
+writes them in one order.
 
 The 40 mismatch samples at tt, `signoff sim signoff/frontend.toml trim --corner tt
 --samples 40 -j 6` at commit a2a1a6f, against the same CI run:
@@ -114,8 +114,8 @@ The 40 mismatch samples at tt, `signoff sim signoff/frontend.toml trim --corner 
 | samples over trim_dnl's 0.5 LSB | 1 | 2 |
 | monotonic | 40 of 40 | 40 of 40 |
 
-A sigma from 40 samples is known to about 11 %, so two independent draws differ by
-a ratio of 0.83 in about one run of six. The carry's 0.255 LSB lies at the hand figure
+A sigma from 40 samples is known to about 11 %, so the sigmas of two independent
+draws of 40 lie as far apart as 0.83 to 1 in about one pair of runs in four. The carry's 0.255 LSB lies at the hand figure
 of 0.26 LSB for the units alone (doc/trimdac.md).
 
 The trim bench's points a code step were tried lower too, on the tt deck. A period of
