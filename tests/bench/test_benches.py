@@ -111,6 +111,12 @@ def test_trimiso_takes_the_move_between_the_ends(q12, tmp_path):
     assert f["other_shift_mv"] == pytest.approx(0.055, abs=0.001), log[-3000:]
 
 
+def test_trimiso_fails_when_a_crossing_is_missing_at_one_end(tmp_path):
+    # 20 uA through K = 30 kV/A moves crossing 3 to 3.2 V, past the ramp's 3.1 V, at one end
+    f, log = run("trimiso.sp", shifted(k13=30000.0), tmp_path)
+    assert f["other_shift_mv"] > 1e5, log[-3000:]
+
+
 def test_trimiso_fails_when_a_crossing_is_missing(tmp_path):
     f, log = run("trimiso.sp", standin.crossings((1.3, 1.95)), tmp_path)
     assert f["other_shift_mv"] > 1e5
